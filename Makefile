@@ -1,0 +1,44 @@
+SHELL := /bin/bash
+# Doubler tile: layouts, netlists, own checks and sign-off
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/tile.toml
+
+.PHONY: all build netlists checks test signoff clean
+
+all: signoff
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# Layouts go to build/gds. The netlists go to build/netlist, so that signoff's
+# rebuilt check compares them with the committed views under netlist/.
+build: $(VENV)/installed
+	$(PY) -m etalon.build --netlists build/netlist
+
+# Refresh the committed views after a change of a generator or of design/*.toml
+netlists: $(VENV)/installed
+	$(PY) -m etalon.build
+
+checks: build
+	$(PY) -m etalon.checks.centroid build/gds/quad.gds --nets G0 G90 G180 G270
+	$(PY) -m etalon.checks.ring build/gds/quad.gds
+	$(PY) -m etalon.checks.ring build/gds/guard_ring.gds
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.txt; exit $${PIPESTATUS[0]}
+
+test: build
+	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory checks
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+import argparse
+import sys
+from pathlib import Path
+
+from etalon import guard_ring, quad
+
+GENERATORS = {
+    "quad": quad.build,
+    "guard_ring": guard_ring.build,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m etalon.build",
+                                     description="Write build/gds/CELL.gds and the netlist of every cell.")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--gds", default="build/gds", help="folder for the layouts")
+    parser.add_argument("--netlists", default="netlist", help="folder for the netlists (default: the committed views)")
+    args = parser.parse_args(argv)
+
+    names = args.cells or list(GENERATORS)
+    unknown = [name for name in names if name not in GENERATORS]
+    if unknown:
+        parser.error(f"unknown cell: {', '.join(unknown)}")
+    for name in names:
+        try:
+            cell = GENERATORS[name]()
+        except ValueError as error:
+            print(f"etalon.build: {name}: {error}", file=sys.stderr)
+            return 1
+        cell.write_gds(Path(args.gds) / f"{name}.gds")
+        cell.write_spice(Path(args.netlists) / f"{name}.spice")
+        print(f"{name}: {args.gds}/{name}.gds, {args.netlists}/{name}.spice")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+# Layer numbers follow the layer table of the SG13G2 layout rules (Section 2), which the
+# kit's KLayout layer properties repeat. Rule values are in um, each with its rule name
+# and section of the SG13G2 layout rules, Rev. 0.4.
+
+import math
+
+# GRID
+DBU = 0.001                     # database unit, um
+GRID = 0.005                    # drawing grid, Section 3.1
+
+# LAYERS (number, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+NWELL = (31, 0)
+TEXT = (63, 0)
+PR_BOUNDARY = (189, 4)
+
+PIN_OF = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN}
+TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT}
+
+# ACTIV, Section 5.5
+ACT_A = 0.15                    # min width
+ACT_B = 0.21                    # min space
+ACT_C = 0.23                    # min drain/source extension past the gate
+
+# GATPOLY, Section 5.8
+GAT_A1 = 0.13                   # min gate length, 1.2 V NFET
+GAT_B = 0.18                    # min space
+GAT_C = 0.18                    # min end cap over Activ
+GAT_D = 0.07                    # min space to Activ
+
+# NWELL, Section 5.1
+NW_C = 0.31                     # min enclosure of P+Activ
+
+# PSD, Section 5.10
+PSD_C1 = 0.03                   # min enclosure of P+Activ in PWell
+PSD_I = 0.30                    # min enclosure of a PFET gate
+PSD_D = 0.18                    # min space to unrelated N+Activ in PWell
+PSD_J = 0.30                    # min space to an NFET gate
+
+# CONT, Section 5.14
+CNT_A = 0.16                    # width, min and max
+CNT_B = 0.18                    # min space
+CNT_C = 0.07                    # min Activ enclosure
+CNT_D = 0.07                    # min GatPoly enclosure
+CNT_E = 0.14                    # min space of Cont on GatPoly to Activ
+CNT_F = 0.11                    # min space of Cont on Activ to GatPoly
+CNT_G2 = 0.09                   # min pSD overlap of Cont on P+Activ
+
+# METAL1, Section 5.16
+M1_A = 0.16                     # min width
+M1_B = 0.18                     # min space
+M1_C1 = 0.05                    # min endcap enclosure of Cont
+M1_D = 0.09                     # min area, um2
+M1_E = 0.22                     # min space beside a line wider than 0.3 um over 1 um of run
+
+# METAL2 TO METAL5, Section 5.17
+MN_A = 0.20                     # min width
+MN_B = 0.21                     # min space
+MN_C1 = 0.05                    # min endcap enclosure of the via below
+MN_D = 0.144                    # min area, um2
+MN_E = 0.24                     # min space beside a line wider than 0.39 um over 1 um of run
+
+# VIA1, Section 5.19
+V1_A = 0.19                     # width, min and max
+V1_B = 0.22                     # min space
+V1_B1 = 0.29                    # min space in an array over 3 by 3
+V1_C1 = 0.05                    # min Metal1 endcap enclosure
+
+# VIA2 TO VIA4, Section 5.20
+VN_A = 0.19                     # width, min and max
+VN_B = 0.22                     # min space
+VN_B1 = 0.29                    # min space in an array over 3 by 3
+VN_C = 0.005                    # min enclosure by the metal below
+VN_C1 = 0.05                    # min endcap enclosure by the metal below
+
+# SUBSTRATE TIES, Section 7.2.2
+LU_B = 20.0                     # max distance from N+Activ to a substrate tie
+
+# AVERAGE CURRENT, from DCCURRENTDENSITY in the kit's technology LEF
+J_METAL1 = 1.0                  # mA per um of width
+J_METAL2_TO_4 = 2.0             # mA per um of width, Metal2 to Metal4
+I_VIA = 0.4                     # mA per cut, Via1 to Via4
+
+# MODEL LIMITS
+NMOS_LV = "sg13_lv_nmos"
+PMOS_LV = "sg13_lv_pmos"
+W_MIN_KIT = 0.15                # the lv models' wmin and rule Act.a
+
+
+def snap_up(value):
+    """Round a length in um up to the drawing grid."""
+    return round(math.ceil(value / GRID - 1e-9) * GRID, 6)
+
+
+def snap(value):
+    """Round a length in um to the drawing grid."""
+    return round(round(value / GRID) * GRID, 6)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def dbu(value):
+    """Length in um to integer database units, which must lie on the grid."""
+    if not on_grid(value):
+        raise ValueError(f"{value} um is off the {GRID} um grid")
+    return int(round(value / DBU))
