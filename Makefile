@@ -19,8 +19,13 @@ $(VENV)/installed: pyproject.toml
 
 # Layouts go to build/gds. The netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
-build: $(VENV)/installed
+CELLS := quad guard_ring
+BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
+
+$(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py) $(wildcard design/*.toml)
 	$(PY) -m etalon.build --netlists build/netlist
+
+build: $(BUILT)
 
 # Refresh the committed views after a change of a generator or of design/*.toml
 netlists: $(VENV)/installed

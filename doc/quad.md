@@ -1,0 +1,75 @@
+# Quad and guard ring
+
+The quad holds the four sg13_lv_nmos of the doubler, one for each drive phase (0, 90, 180 and 270
+degrees), with their sources on one node SRC. Each device is 10 fingers of 4 um at L = 0.13 um
+(`design/quad.toml`). A p+ substrate guard ring on VSS encloses the quad. The same ring
+generator, with an empty box inside, is the cell `guard_ring`.
+
+## Ports
+
+| port | layer | description |
+|---|---|---|
+| D0, D90, D180, D270 | Metal3 | drains, one track each below the row |
+| G0, G90, G180, G270 | Metal2 | gates, one track each above the row |
+| SRC | Metal3 | common source, strap over the fingers, Metal4 stacked on it |
+| VSS | Metal1 | guard ring, also the gates of the dummies and the body |
+
+## Common-centroid pattern
+
+All devices lie in one row. Each unit is two fingers around a shared drain, and neighbouring
+units share a source, which is possible because every source is SRC. A device of 10 fingers is
+therefore five units. Five is odd, so no mirrored pattern can centre four devices. We place a
+dummy unit in the centre slot and split the other 20 slots into four groups of five whose
+positions sum to zero. Of all such splits the generator takes the one whose groups have the
+closest second moments, so a quadratic gradient also falls nearly alike on the four devices.
+The row reads, left to right, with A to D for 0 to 270 degrees and `-` for the dummy unit:
+
+    ABCDDCABBD-CCAADBABDC
+
+A single dummy finger on VSS ends the row at each side. An even number of units gives the usual
+ABCD...DCBA mirror. A finger count that is odd, or of one unit per device, cannot be centred and
+stops the generator, as do a finger under 0.3 um (the kit's minimum is 0.15 um, and a contact
+needs 0.3 um), L under 0.13 um, and a finger too short for the source strap's vias.
+
+## Wiring and current
+
+The tail of the stage is 200 IREF, so each device carries 2.625 mA on average at the fast corner
+(52.5 uA of IREF). The kit's technology LEF allows 1 mA per um of Metal1, 2 mA per um of Metal2
+to Metal4 and 0.4 mA per via. A 0.26 um Metal1 strip alone would carry 0.5 mA per drain, twice
+its limit, so each drain is Metal1 and Metal2 stacked over the diffusion with Via1 along its
+length, and leaves on a 0.5 um Metal2 strip with three Via2 down onto its Metal3 track. The
+generator refuses widths that cannot carry `device_current`:
+
+| conductor | current | limit |
+|---|---|---|
+| drain track, Metal3, 1.4 um | 2.625 mA | 2.8 mA |
+| drain strip under the row, Metal2, 0.5 um | 0.525 mA | 1.0 mA |
+| Via2 onto a drain track, 3 cuts | 0.525 mA | 1.2 mA |
+| source strap, Metal3 and Metal4, 3 um each | 10.5 mA | 12 mA |
+
+Contacts carry no limit in the technology LEF and are not checked.
+
+## Checks and figures
+
+`signoff run signoff/tile.toml` at commit cebf8b5 with the rework of the build rules on top
+(2026-12-22, 2 cores by taskset) ended in SIGNOFF OPEN in 7.8 s of wall time, with 12 s of CPU
+time. It found no DRC violation in either cell. LVS matched the quad's 5 devices (the four
+quad devices and the merged dummies) and 10 ports, and extraction gave 106.5 fF and 350
+resistors of wiring for the quad. The quad measures 25.0 um by 18.2 um (455.25 um2) and the
+lone ring 126.8 um2. Magic's extracted netlist of that run puts 21 to 25 fF of wiring on each
+drain net, about half of it to SRC, mostly where the drain strips run beside and under the
+source wiring. The tank budget must count it with the drain junctions.
+
+The guard ring alone does not pass signoff's LVS, because signoff refuses an analog cell whose
+schematic holds no device, and a ring holds none. It is pending as a tool row. The quad's LVS
+does match the same ring drawn around its devices. Our own checks run under `make test`:
+
+- `python -m etalon.checks.centroid` traces each gate's net through poly, contacts and metal in
+  the GDS with gdstk and compares each device's gate centroid with the centre of the gate array,
+  dummies included. Every device of the built quad lies 0.00 nm from the centre, against a limit
+  of one grid step (5 nm).
+- `python -m etalon.checks.ring` merges the p+ diffusion with klayout.db and passes only where
+  it forms a closed loop around every gate, tied through contacts to the Metal1 labelled VSS.
+  It passes on both cells and stands in for the lone ring's LVS.
+- The unit tests read each device's finger count, W and L back from the GDS with gdstk and
+  compare them with the netlist, and compare each cell's ports with its labels.
