@@ -51,9 +51,9 @@ Contacts carry no limit in the technology LEF and are not checked.
 
 ## Checks and figures
 
-`signoff run signoff/tile.toml` at commit cebf8b5 with the rework of the build rules on top
-(2026-12-22, 2 cores by taskset) ended in SIGNOFF OPEN in 7.8 s of wall time, with 12 s of CPU
-time. It found no DRC violation in either cell. LVS matched the quad's 5 devices (the four
+`signoff run signoff/tile.toml` on commit cc7d638 (2026-12-22, held to 2 cores by taskset)
+ended in SIGNOFF OPEN in 8.3 s of wall time and 12.3 s of CPU time, against the 15 core-minutes
+that the architecture's budget gives to DRC, LVS and extraction of about 12 cells. It found no DRC violation in either cell. LVS matched the quad's 5 devices (the four
 quad devices and the merged dummies) and 10 ports, and extraction gave 106.5 fF and 350
 resistors of wiring for the quad. The quad measures 25.0 um by 18.2 um (455.25 um2) and the
 lone ring 126.8 um2. Magic's extracted netlist of that run puts 21 to 25 fF of wiring on each
