@@ -94,7 +94,7 @@ def load(path="design/quad.toml"):
     return tomllib.loads(Path(path).read_text())
 
 
-def build(params=None, source="design/quad.toml", pattern=None):
+def build(params=None, source="design/quad.toml"):
     params = params if params is not None else load(source)
     fingers = int(params["fingers"])
     w, l = float(params["w"]), float(params["l"])
@@ -103,9 +103,8 @@ def build(params=None, source="design/quad.toml", pattern=None):
         raise ValueError(
             f"{fingers} fingers per device cannot be centred: the pattern takes units of two fingers around a shared drain")
     units = fingers // 2
-    if pattern is None:
-        pattern = centroid_pattern(units)
-        check_pattern(pattern, units)
+    pattern = centroid_pattern(units)
+    check_pattern(pattern, units)
     strap = _strap_height(params)
     # The Metal2 pad over each source strip must hold one via and reach the minimum area
     least = max(snap(tech.V1_A + 2 * tech.V1_C1), tech.snap_up(tech.MN_D / mos.STRIP))
@@ -123,6 +122,8 @@ def check_currents(params, units):
     across = _vias_across(float(params["drain_track_width"]))
     limits = [
         ("drain track", device, float(params["drain_track_width"]) * tech.J_METAL2_TO_4),
+        ("drain strip over the row, Metal1 and Metal2", per_drain,
+         mos.STRIP * (tech.J_METAL1 + tech.J_METAL2_TO_4)),
         ("drain strip under the row", per_drain, float(params["drain_strip_width"]) * tech.J_METAL2_TO_4),
         ("Via2 onto a drain track", per_drain, across * tech.I_VIA),
         ("source strap, Metal3 and Metal4", len(PHASES) * device,
@@ -215,14 +216,14 @@ def draw(params, pattern, source):
     cell.box(tech.METAL4, row.x0, s0, row.x1, s1)
     array_pitch = snap(tech.VN_A + tech.VN_B1)
     columns = int((row.x1 - row.x0 - 2 * tech.VN_C1 + tech.VN_B1 + 1e-9) // array_pitch)
+    rows = int((s1 - s0 - 2 * tech.VN_C1 + tech.VN_B1 + 1e-9) // array_pitch)
     x_first = snap(row.x0 + (row.x1 - row.x0 - (columns * array_pitch - tech.VN_B1)) / 2)
-    for index in range(columns):
-        x = snap(x_first + index * array_pitch + tech.VN_A / 2)
-        rows = int((s1 - s0 - 2 * tech.VN_C1 + tech.VN_B1 + 1e-9) // array_pitch)
-        y_first = snap(s0 + (s1 - s0 - (rows * array_pitch - tech.VN_B1)) / 2)
-        for k in range(rows):
-            y = snap(y_first + k * array_pitch)
-            cell.box(tech.VIA3, snap(x - tech.VN_A / 2), y, snap(x + tech.VN_A / 2), snap(y + tech.VN_A))
+    y_first = snap(s0 + (s1 - s0 - (rows * array_pitch - tech.VN_B1)) / 2)
+    for column in range(columns):
+        x = snap(x_first + column * array_pitch)
+        for index in range(rows):
+            y = snap(y_first + index * array_pitch)
+            cell.box(tech.VIA3, x, y, snap(x + tech.VN_A), snap(y + tech.VN_A))
 
     # GUARD RING
     low_y = min(y0 for y0, _ in drain_track_y.values())

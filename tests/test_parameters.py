@@ -83,3 +83,10 @@ def test_current_past_the_limit_stops_the_quad(change, message):
 def test_currents_at_the_design_point():
     # 2.625 mA per device; a 1.4 um Metal3 track takes 2.8 mA, 3 um of Metal3 and Metal4 strap 12 mA
     quad.check_currents(quad.load(), 5)
+
+
+def test_stacked_drain_strip_limit():
+    # 0.26 um of Metal1 and Metal2 take 0.78 mA; 3.9 mA over five units is 0.78 mA, 3.95 mA is past it
+    quad.check_currents({**params(), "device_current": 3.9, "drain_track_width": 2.0, "strap_margin": 0.0}, 5)
+    with pytest.raises(ValueError, match="drain strip over the row, Metal1 and Metal2 carries 0.79 mA"):
+        quad.check_currents({**params(), "device_current": 3.95, "drain_track_width": 2.0, "strap_margin": 0.0}, 5)

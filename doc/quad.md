@@ -43,6 +43,7 @@ generator refuses widths that cannot carry `device_current`:
 | conductor | current | limit |
 |---|---|---|
 | drain track, Metal3, 1.4 um | 2.625 mA | 2.8 mA |
+| drain strip over the row, Metal1 and Metal2, 0.26 um | 0.525 mA | 0.78 mA |
 | drain strip under the row, Metal2, 0.5 um | 0.525 mA | 1.0 mA |
 | Via2 onto a drain track, 3 cuts | 0.525 mA | 1.2 mA |
 | source strap, Metal3 and Metal4, 3 um each | 10.5 mA | 12 mA |
