@@ -134,9 +134,17 @@ def check_currents(params, units):
             raise ValueError(f"{name} carries {current:.3g} mA, over its limit of {limit:.3g} mA")
 
 
+VIA_PITCH = snap(tech.VN_A + tech.VN_B)   # Via1 to Via4 share width and space
+
+
+def _via_count(length):
+    """Vias that fit in one column along the given length."""
+    return int((length + tech.VN_B + 1e-9) // VIA_PITCH)
+
+
 def _vias_across(width, enclosure=tech.VN_C):
     """Vias in one column across a line of the given width."""
-    return int((width - 2 * enclosure + tech.VN_B + 1e-9) // (tech.VN_A + tech.VN_B))
+    return _via_count(width - 2 * enclosure)
 
 
 def _strap_height(params):
@@ -162,19 +170,18 @@ def draw(params, pattern, source):
 
     cell = Cell("quad", PORTS, source)
     row = mos.draw_row(cell, "nmos", w, l, gates, diffusions)
-    v_pitch = snap(tech.V1_A + tech.V1_B)
 
     def via_column(spec, xc, y0, y1):
         """Vias centred at xc, spread evenly in [y0, y1]; returns the span they take."""
-        count = int((y1 - y0 + tech.V1_B + 1e-9) // v_pitch)
+        count = _via_count(y1 - y0)
         if count < 1:
             raise ValueError(f"no room for a via between {y0} and {y1} um")
-        span = snap(count * v_pitch - tech.V1_B)
+        span = snap(count * VIA_PITCH - tech.VN_B)
         first = snap((y0 + y1) / 2 - span / 2)
-        x = snap(xc - tech.V1_A / 2)
+        x = snap(xc - tech.VN_A / 2)
         for index in range(count):
-            y = snap(first + index * v_pitch)
-            cell.box(spec, x, y, snap(x + tech.V1_A), snap(y + tech.V1_A))
+            y = snap(first + index * VIA_PITCH)
+            cell.box(spec, x, y, snap(x + tech.VN_A), snap(y + tech.VN_A))
         return first, snap(first + span)
 
     # GATE TRACKS, Metal2 above the row, dummies on the top one

@@ -54,12 +54,16 @@ Contacts carry no limit in the technology LEF and are not checked.
 
 `signoff run signoff/tile.toml` on commit cc7d638 (2026-12-22, held to 2 cores by taskset)
 ended in SIGNOFF OPEN in 8.3 s of wall time and 12.3 s of CPU time, against the 15 core-minutes
-that the architecture's budget gives to DRC, LVS and extraction of about 12 cells. It found no DRC violation in either cell. LVS matched the quad's 5 devices (the four
-quad devices and the merged dummies) and 10 ports, and extraction gave 106.5 fF and 350
-resistors of wiring for the quad. The quad measures 25.0 um by 18.2 um (455.25 um2) and the
-lone ring 126.8 um2. Magic's extracted netlist of that run puts 21 to 25 fF of wiring on each
-drain net, about half of it to SRC, mostly where the drain strips run beside and under the
-source wiring. The tank budget must count it with the drain junctions.
+that the architecture's budget gives to DRC, LVS and extraction of about 12 cells. It found no
+DRC violation in either cell. LVS matched the quad's 5 devices (the four quad devices and the
+merged dummies) and 10 ports, and extraction gave 106.5 fF and 350 resistors of wiring for the
+quad. The quad measures 25.0 um by 18.2 um (455.25 um2) and the lone ring 126.8 um2.
+
+The coupling capacitors of that run's extracted netlist (build/signoff/tile/netlists/quad.spice),
+summed by net in a one-off reading that is not committed, put 21 to 25 fF of wiring on each drain net, about half
+of it to SRC, mostly where the drain strips run beside and under the source wiring. No committed
+command makes this split, and it was not held against a hand estimate. The tank budget must count
+this wiring with the drain junctions, and the tune bench on the extracted stage will measure it.
 
 The guard ring alone does not pass signoff's LVS, because signoff refuses an analog cell whose
 schematic holds no device, and a ring holds none. It is pending as a tool row. The quad's LVS
