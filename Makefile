@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tile.toml
 
-.PHONY: all build netlists checks test signoff clean
+.PHONY: all build netlists checks test signoff figures clean
 
 all: signoff
 
@@ -35,6 +35,14 @@ checks: build
 	$(PY) -m etalon.checks.centroid build/gds/quad.gds --nets G0 G90 G180 G270
 	$(PY) -m etalon.checks.ring build/gds/quad.gds
 	$(PY) -m etalon.checks.ring build/gds/guard_ring.gds
+
+# Analysis plots, committed under doc/figures
+$(VENV)/plot-installed: $(VENV)/installed
+	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
+	touch $@
+
+figures: $(VENV)/plot-installed
+	$(PY) -m etalon.analysis.figures doc/figures
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.txt; exit $${PIPESTATUS[0]}
