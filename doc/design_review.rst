@@ -4,8 +4,9 @@ Design review of the doubler tile
 This is the project's table of the faults found in the plan of the tile, with their fixes and
 the test or run that covers each. DR-1 to DR-7 come from the first review of the plan, which
 worked each case by hand and with short schematic decks on the kit models. DR-8 and DR-9 come
-from a second review that read the plan and the specification and simulated nothing. No limit
-of the specification was changed for any of them.
+from a second review that read the plan and the specification and simulated nothing. DR-9 has
+since been shown with a probe deck on the kit's models; DR-8 needs the stage and waits for it.
+No limit of the specification was changed for any of them.
 
 Where the covering test belongs to a block that is not built yet, the row names that block, and
 the block's row in ``signoff/pending`` carries the rule until it is built.
@@ -94,11 +95,19 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - IREF has only a current in the port table. The bench's ideal current source forces
        47.5 uA even where the pin sits near or above VDD, so a mirror and replica stacked in the
        IREF branch would pass every row and leave the chip's bias generator without headroom.
+       ``benches/probes/iref_pin.sp`` shows it with the kit's models: a cascode bias diode
+       stacked on the reference (both 16 um by 1 um) puts the pin at 0.817 V at the slow corner
+       (the deck's default) and at 0.937 V at ss, -40 C, 1.08 V and 47.5 uA (res_typ and
+       ``-D tc=-40``), leaving 0.263 V and 0.143 V. The self-biased reference with about
+       4 kohm of rppd between the gates leaves 0.471 V and 0.437 V in the same runs.
      - serious
      - IREF gets a maximum pin voltage of VDD - 0.3 V, which the bias generator must be held
-       to. The drive bench prints the headroom VDD - V(IREF), and a goal of the project's
-       configuration fails it under 0.3 V at every corner and crossing.
-     - The drive bench (``unbuilt:bench:drive`` carries the rule until it is built).
+       to. The mirror's cascode is self-biased through an rppd between the two gates. The
+       mirror's own bench and the drive bench print the headroom VDD - V(IREF), and a project
+       row of each fails it under 0.3 V at every corner and crossing.
+     - The mirror's headroom row (tail mirror block) and the stage's iref_headroom row (stage
+       schematic block). ``unbuilt:cell:mirror`` and ``unbuilt:bench:drive`` carry the rule
+       until they are built.
 
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the
