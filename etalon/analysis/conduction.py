@@ -4,15 +4,14 @@ import sys
 
 import numpy as np
 
+from etalon.analysis import number
+
 KEY_ANGLES = (60, 90, 120, 150, 180, 240, 300, 360)
 
 
 def half_angle(angle):
     """Half the conduction angle in radians; the angle must lie in (0, 360] degrees."""
-    try:
-        value = float(angle)
-    except (TypeError, ValueError):
-        raise ValueError(f"conduction angle {angle!r} is not a number") from None
+    value = number(angle, "conduction angle")
     if not 0.0 < value <= 360.0:
         raise ValueError(f"conduction angle {value} degrees is outside (0, 360]")
     return math.radians(value) / 2

@@ -2,15 +2,14 @@ import argparse
 import math
 import sys
 
+from etalon.analysis import number
+
 PAPER_EFFICIENCY = 0.75     # reference paper, Section III, Non-idealities of the PA implementation
 
 
 def loss_db(efficiency=PAPER_EFFICIENCY):
     """Power lost from drain to output, in dB, for a network that passes efficiency of it."""
-    try:
-        value = float(efficiency)
-    except (TypeError, ValueError):
-        raise ValueError(f"network efficiency {efficiency!r} is not a number") from None
+    value = number(efficiency, "network efficiency")
     if not 0.0 < value <= 1.0:
         raise ValueError(f"network efficiency {value} is outside (0, 1]")
     return 10 * math.log10(1 / value)
@@ -18,10 +17,7 @@ def loss_db(efficiency=PAPER_EFFICIENCY):
 
 def efficiency(loss):
     """The network efficiency that loses loss dB."""
-    try:
-        value = float(loss)
-    except (TypeError, ValueError):
-        raise ValueError(f"network loss {loss!r} is not a number") from None
+    value = number(loss, "network loss")
     if not 0.0 <= value < math.inf:
         raise ValueError(f"network loss {value} dB is not a finite loss of 0 dB or more")
     return 10 ** (-value / 10)
