@@ -52,7 +52,13 @@ def test_bad_harmonic_stops(n):
         conduction.harmonic(n, 120)
 
 
-@pytest.mark.parametrize("swing", [0.0, 1.01, -0.5, math.nan])
+@pytest.mark.parametrize("n", [0, -1, "2", None])
+def test_bad_efficiency_harmonic_stops(n):
+    with pytest.raises(ValueError, match="harmonic"):
+        conduction.efficiency(n, 120)
+
+
+@pytest.mark.parametrize("swing", [0.0, 1.01, -0.5, math.nan, "full", None])
 def test_bad_swing_stops(swing):
     with pytest.raises(ValueError, match="drain swing"):
         conduction.efficiency(2, 120, swing)

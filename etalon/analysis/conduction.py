@@ -43,11 +43,13 @@ def efficiency(n, angle, swing=1.0):
     swing is the peak drain swing at that harmonic over VDD. The paper's ideal stage swings the
     drain by VDD (2 VDD peak to peak); a knee voltage takes it below 1.
     """
+    current = harmonic(n, angle)
     if n < 1:
         raise ValueError(f"efficiency of harmonic {n!r}: needs n of 1 or more")
-    if not 0.0 < swing <= 1.0:
-        raise ValueError(f"drain swing {swing!r} of VDD is outside (0, 1]")
-    return 0.5 * swing * harmonic(n, angle) / harmonic(0, angle)
+    value = number(swing, "drain swing")
+    if not 0.0 < value <= 1.0:
+        raise ValueError(f"drain swing {value} of VDD is outside (0, 1]")
+    return 0.5 * value * current / harmonic(0, angle)
 
 
 # TABLE FOR THE NOTES
