@@ -22,7 +22,7 @@ $(VENV)/installed: pyproject.toml
 CELLS := quad guard_ring
 BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
 
-$(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py) $(wildcard design/*.toml)
+$(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py etalon/primitives/*.py etalon/blocks/*.py) $(wildcard design/*.toml)
 	$(PY) -m etalon.build --netlists build/netlist
 
 build: $(BUILT)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from etalon import guard_ring, quad
+from etalon.primitives import guard_ring, quad
 
 GENERATORS = {
     "quad": quad.build,

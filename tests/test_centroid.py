@@ -4,7 +4,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from etalon import mos, quad, tech
+from etalon import tech
+from etalon.primitives import mos, quad
 from etalon.checks import centroid
 from etalon.checks.gdsnets import GdsError
 

@@ -1,7 +1,8 @@
 import klayout.db as kdb
 import pytest
 
-from etalon import mos, tech
+from etalon import tech
+from etalon.primitives import mos
 from etalon.cell import Cell
 from etalon.checks.gdsnets import Nets, read_top
 

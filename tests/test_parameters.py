@@ -1,6 +1,6 @@
 import pytest
 
-from etalon import guard_ring, mos, quad
+from etalon.primitives import guard_ring, mos, quad
 from etalon.cell import Cell
 
 

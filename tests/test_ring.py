@@ -5,7 +5,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from etalon import guard_ring, quad, tech
+from etalon import tech
+from etalon.primitives import guard_ring, quad
 from etalon.checks import ring
 
 RING_WIDTH = {"quad": quad.load()["ring_width"], "guard_ring": guard_ring.load()["width"]}

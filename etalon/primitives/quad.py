@@ -2,8 +2,9 @@ import itertools
 import tomllib
 from pathlib import Path
 
-from etalon import guard_ring, mos, tech
+from etalon import tech
 from etalon.cell import Cell
+from etalon.primitives import guard_ring, mos
 from etalon.tech import snap
 
 PHASES = (0, 90, 180, 270)

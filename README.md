@@ -38,7 +38,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 
 | path | contents |
 |---|---|
-| etalon/ | primitives (tech, mos, guard_ring, quad), netlist writer, cell object, `python -m etalon.build` |
+| etalon/ | the core: tech (layers and rules), netlist writer, cell object, `python -m etalon.build` |
+| etalon/primitives/ | mos rows, quad, guard_ring, each drawing its layout and writing its netlist |
+| etalon/blocks/ | the stage and the ROM, built from the primitives |
 | etalon/checks/ | our own layout checks: gate centroid of the quad, guard ring closure |
 | etalon/analysis/ | conduction-angle currents and efficiencies, network loss, the deck runner, figures |
 | benches/ | ngspice decks with control scripts; probes/ holds one-off decks of the design review |
