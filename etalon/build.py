@@ -2,11 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from etalon.primitives import guard_ring, quad
+from etalon.primitives import guard_ring, quad, resistor
 
 GENERATORS = {
     "quad": quad.build,
     "guard_ring": guard_ring.build,
+    "rbias": resistor.build,
 }
 
 

@@ -32,6 +32,11 @@ class Subckt:
         params = {"w": si_um(w), "l": si_um(l), "ng": ng}
         self.elements.append(Element(f"XM{name}", [drain, gate, source, bulk], model, params))
 
+    def resistor(self, name, plus, minus, body, model, w, l):
+        """A straight kit poly resistor, w and l of its body in um."""
+        params = {"w": si_um(w), "l": si_um(l), "b": 0}
+        self.elements.append(Element(f"XR{name}", [plus, minus, body], model, params))
+
     def instance(self, name, subckt, nets):
         # a multiple of one of our own cells is written as repeated instances, never m=
         if len(nets) != len(subckt.ports):

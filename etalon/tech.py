@@ -30,6 +30,8 @@ METAL4 = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_TEXT = (50, 25)
 NWELL = (31, 0)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
 TEXT = (63, 0)
 PR_BOUNDARY = (189, 4)
 
@@ -55,6 +57,7 @@ PSD_C1 = 0.03                   # min enclosure of P+Activ in PWell
 PSD_I = 0.30                    # min enclosure of a PFET gate
 PSD_D = 0.18                    # min space to unrelated N+Activ in PWell
 PSD_J = 0.30                    # min space to an NFET gate
+PSD_B = 0.31                    # min space or notch
 
 # CONT, Section 5.14
 CNT_A = 0.16                    # width, min and max
@@ -92,6 +95,24 @@ VN_B1 = 0.29                    # min space in an array over 3 by 3
 VN_C = 0.005                    # min enclosure by the metal below
 VN_C1 = 0.05                    # min endcap enclosure by the metal below
 
+# EXTBLOCK, Section 5.12
+EXTB_A = 0.31                   # min width
+EXTB_C = 0.31                   # min space to pSD
+
+# SALBLOCK, Section 5.13
+SAL_A = 0.42                    # min width
+SAL_C = 0.20                    # min extension over GatPoly
+SAL_D = 0.20                    # min space to unrelated Activ or GatPoly
+SAL_E = 0.20                    # min space to Cont
+
+# RPPD, Section 6.3
+# The body is GatPoly under SalBlock and pSD. The kit's LVS and Magic also want EXTBlock over it.
+RPPD_A = 0.50                   # min GatPoly width
+RPPD_B = 0.18                   # min pSD enclosure of GatPoly
+RPPD_C = 0.20                   # SalBlock space to Cont, min and max
+RPPD_D = 0.18                   # min EXTBlock enclosure of GatPoly
+RPPD_E = 0.50                   # min SalBlock length
+
 # SUBSTRATE TIES, Section 7.2.2
 LU_B = 20.0                     # max distance from N+Activ to a substrate tie
 
@@ -104,6 +125,7 @@ I_VIA = 0.4                     # mA per cut, Via1 to Via4
 NMOS_LV = "sg13_lv_nmos"
 PMOS_LV = "sg13_lv_pmos"
 W_MIN_KIT = 0.15                # the lv models' wmin and rule Act.a
+RPPD = "rppd"
 
 
 def snap_up(value):
