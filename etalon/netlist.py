@@ -32,6 +32,11 @@ class Subckt:
         params = {"w": si_um(w), "l": si_um(l), "ng": ng}
         self.elements.append(Element(f"XM{name}", [drain, gate, source, bulk], model, params))
 
+    def capacitor(self, name, plus, minus, model, w, l):
+        """A kit capacitor of w by l um; plus is the top plate."""
+        params = {"w": si_um(w), "l": si_um(l)}
+        self.elements.append(Element(f"XC{name}", [plus, minus], model, params))
+
     def instance(self, name, subckt, nets):
         # a multiple of one of our own cells is written as repeated instances, never m=
         if len(nets) != len(subckt.ports):

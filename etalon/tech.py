@@ -29,12 +29,22 @@ VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_TEXT = (50, 25)
+METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
+METAL5_TEXT = (67, 25)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
 NWELL = (31, 0)
 TEXT = (63, 0)
 PR_BOUNDARY = (189, 4)
 
-PIN_OF = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN}
-TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT}
+PIN_OF = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN,
+          METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN}
+TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
+           METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT}
 
 # ACTIV, Section 5.5
 ACT_A = 0.15                    # min width
@@ -92,6 +102,26 @@ VN_B1 = 0.29                    # min space in an array over 3 by 3
 VN_C = 0.005                    # min enclosure by the metal below
 VN_C1 = 0.05                    # min endcap enclosure by the metal below
 
+# TOPVIA1, Section 5.21; Vmim takes its place inside a MIM (Section 6.11)
+TV1_A = 0.42                    # width, min and max
+TV1_B = 0.42                    # min space
+TV1_C = 0.10                    # min Metal5 enclosure
+TV1_D = 0.42                    # min TopMetal1 enclosure
+
+# TOPMETAL1, Section 5.22
+TM1_A = 1.64                    # min width
+TM1_B = 1.64                    # min space or notch
+
+# MIM, Section 6.11
+MIM_A = 1.14                    # min width
+MIM_B = 0.60                    # min space
+MIM_C = 0.60                    # min Metal5 enclosure
+MIM_D = 0.36                    # min enclosure of TopVia1
+MIM_E = 0.60                    # min TopMetal1 space to MIM
+MIM_F = 1.30                    # min area per device, um2
+MIM_G = 5625.0                  # max area per device, um2
+MIM_I = 0.81                    # min space of Via4 to MIM; Rev. 0.4 dropped it, Magic's MIM rules keep it
+
 # SUBSTRATE TIES, Section 7.2.2
 LU_B = 20.0                     # max distance from N+Activ to a substrate tie
 
@@ -104,6 +134,9 @@ I_VIA = 0.4                     # mA per cut, Via1 to Via4
 NMOS_LV = "sg13_lv_nmos"
 PMOS_LV = "sg13_lv_pmos"
 W_MIN_KIT = 0.15                # the lv models' wmin and rule Act.a
+CMIM = "cap_cmim"
+CMIM_AREA = 1.5                 # fF/um2, cap_carea of the typical corner
+CMIM_PERIMETER = 0.04           # fF/um, CJSW of cmim_core
 
 
 def snap_up(value):
