@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 
 # Layouts go to build/gds. The netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
-CELLS := quad guard_ring
+CELLS := quad guard_ring mim mim_couple
 BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
 
 $(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py etalon/primitives/*.py etalon/blocks/*.py) $(wildcard design/*.toml)

@@ -1,12 +1,15 @@
 import argparse
 import sys
+from functools import partial
 from pathlib import Path
 
-from etalon.primitives import guard_ring, quad
+from etalon.primitives import guard_ring, mim, quad
 
 GENERATORS = {
     "quad": quad.build,
     "guard_ring": guard_ring.build,
+    "mim": partial(mim.build, "unit"),
+    "mim_couple": partial(mim.build, "couple"),
 }
 
 
