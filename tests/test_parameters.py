@@ -1,6 +1,10 @@
+import re
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from etalon.primitives import guard_ring, mos, quad
+from etalon.primitives import guard_ring, mim, mos, quad
 from etalon.cell import Cell
 
 
@@ -90,3 +94,33 @@ def test_stacked_drain_strip_limit():
     quad.check_currents({**params(), "device_current": 3.9, "drain_track_width": 2.0, "strap_margin": 0.0}, 5)
     with pytest.raises(ValueError, match="drain strip over the row, Metal1 and Metal2 carries 0.79 mA"):
         quad.check_currents({**params(), "device_current": 3.95, "drain_track_width": 2.0, "strap_margin": 0.0}, 5)
+
+
+# MIM
+
+MIM_CASES = tomllib.loads((Path(__file__).parent / "cases" / "mim.toml").read_text())
+
+
+def mim_size(case):
+    return {key: case[key] for key in ("w", "l") if key in case}
+
+
+@pytest.mark.parametrize("case", MIM_CASES["refused"], ids=lambda case: case["name"])
+def test_out_of_range_stops_the_mim(case):
+    with pytest.raises(ValueError, match=re.escape(case["says"])):
+        mim.build("unit", mim_size(case))
+
+
+@pytest.mark.parametrize("case", MIM_CASES["drawn"], ids=lambda case: case["name"])
+def test_mim_edge_values_build(case):
+    mim.build("unit", mim_size(case))
+
+
+def test_mim_draw_refuses_a_garbled_size():
+    with pytest.raises(ValueError, match="MIM width '4.8' is not a length in um"):
+        mim.draw(Cell("c", ["PLUS", "MINUS"], "tests"), 0.0, 0.0, "4.8", 4.8, "PLUS", "MINUS")
+
+
+def test_mim_unknown_size_stops():
+    with pytest.raises(ValueError, match=r"design/mim.toml has no table \[tank\]"):
+        mim.build("tank")
