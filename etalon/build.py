@@ -1,13 +1,16 @@
 import argparse
 import sys
+from functools import partial
 from pathlib import Path
 
-from etalon.primitives import guard_ring, quad, resistor
+from etalon.primitives import guard_ring, mim, quad, resistor
 
 GENERATORS = {
     "quad": quad.build,
     "guard_ring": guard_ring.build,
     "rbias": resistor.build,
+    "mim": partial(mim.build, "unit"),
+    "mim_couple": partial(mim.build, "couple"),
 }
 
 

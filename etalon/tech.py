@@ -29,14 +29,24 @@ VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_TEXT = (50, 25)
+METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
+METAL5_TEXT = (67, 25)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
 NWELL = (31, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 TEXT = (63, 0)
 PR_BOUNDARY = (189, 4)
 
-PIN_OF = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN}
-TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT}
+PIN_OF = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN,
+          METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN}
+TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
+           METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT}
 
 # ACTIV, Section 5.5
 ACT_A = 0.15                    # min width
@@ -113,6 +123,26 @@ RPPD_C = 0.20                   # SalBlock space to Cont, min and max
 RPPD_D = 0.18                   # min EXTBlock enclosure of GatPoly
 RPPD_E = 0.50                   # min SalBlock length
 
+# TOPVIA1, Section 5.21; Vmim takes its place inside a MIM (Section 6.11)
+TV1_A = 0.42                    # width, min and max
+TV1_B = 0.42                    # min space
+TV1_C = 0.10                    # min Metal5 enclosure
+TV1_D = 0.42                    # min TopMetal1 enclosure
+
+# TOPMETAL1, Section 5.22
+TM1_A = 1.64                    # min width
+TM1_B = 1.64                    # min space or notch
+
+# MIM, Section 6.11
+MIM_A = 1.14                    # min width
+MIM_B = 0.60                    # min space
+MIM_C = 0.60                    # min Metal5 enclosure
+MIM_D = 0.36                    # min enclosure of TopVia1
+MIM_E = 0.60                    # min TopMetal1 space to MIM
+MIM_F = 1.30                    # min area per device, um2
+MIM_G = 5625.0                  # max area per device, um2
+MIM_I = 0.81                    # min space of Via4 to MIM; Rev. 0.4 dropped it, Magic's MIM rules keep it
+
 # SUBSTRATE TIES, Section 7.2.2
 LU_B = 20.0                     # max distance from N+Activ to a substrate tie
 
@@ -126,6 +156,9 @@ NMOS_LV = "sg13_lv_nmos"
 PMOS_LV = "sg13_lv_pmos"
 W_MIN_KIT = 0.15                # the lv models' wmin and rule Act.a
 RPPD = "rppd"
+CMIM = "cap_cmim"
+CMIM_AREA = 1.5                 # fF/um2, cap_carea of the typical corner
+CMIM_PERIMETER = 0.04           # fF/um, CJSW of cmim_core
 
 
 def snap_up(value):
