@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 
 # Layouts go to build/gds. The netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
-CELLS := quad guard_ring rbias mim mim_couple
+CELLS := quad guard_ring rbias mim mim_couple mirror
 BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
 
 $(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py etalon/primitives/*.py etalon/blocks/*.py) $(wildcard design/*.toml)
@@ -36,6 +36,7 @@ checks: build
 	$(PY) -m etalon.checks.ring build/gds/quad.gds
 	$(PY) -m etalon.checks.ring build/gds/guard_ring.gds
 	$(PY) -m etalon.checks.rbody build/gds/rbias.gds build/netlist/rbias.spice
+	$(PY) -m etalon.checks.rbody build/gds/mirror.gds build/netlist/mirror.spice
 
 # Analysis plots, committed under doc/figures
 $(VENV)/plot-installed: $(VENV)/installed
