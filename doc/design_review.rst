@@ -105,9 +105,10 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        to. The mirror's cascode is self-biased through an rppd between the two gates. The
        mirror's own bench and the drive bench print the headroom VDD - V(IREF), and a project
        row of each fails it under 0.3 V at every corner and crossing.
-     - The mirror's headroom row (tail mirror block) and the stage's iref_headroom row (stage
-       schematic block). ``unbuilt:cell:mirror`` and ``unbuilt:bench:drive`` carry the rule
-       until they are built.
+     - The project row ``mirror_iref_headroom`` on the extracted mirror, at least 0.475 V at
+       every corner in the signoff run of commit 8f81b2e (worst at slow), and the stage's
+       iref_headroom row (stage schematic block). ``unbuilt:bench:drive`` carries the rule until
+       the drive bench is built.
 
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the

@@ -14,6 +14,7 @@ XOUT = "XOUT"            # between the output and its cascode
 
 VIA_PITCH = snap(tech.VN_A + tech.VN_B)
 ARRAY_PITCH = snap(tech.VN_A + tech.VN_B1)
+TRACK_MARGIN = 0.2        # um, from the diffusion edge to a Metal2 track over it
 
 
 @dataclass
@@ -51,6 +52,7 @@ def check_currents(params):
     rows = int(params["rows"])
     limits = [
         ("bus, both sides", tail, 2 * float(params["bus_width"]) * tech.J_METAL2_TO_4),
+        ("OUT collector", tail, float(params["collector_height"]) * tech.J_METAL2_TO_4),
         ("row track, to both ends", tail / rows / 2, _track(float(params["w"])) * tech.J_METAL2_TO_4),
         ("cascode track, to both ends", tail / rows / 2,
          _track(float(params["cascode_w"]) / 2) * tech.J_METAL2_TO_4),
@@ -64,9 +66,6 @@ def check_currents(params):
 def _track(height):
     """Metal2 track over a diffusion of the given height."""
     return snap(height - 2 * TRACK_MARGIN)
-
-
-TRACK_MARGIN = 0.2        # um, from the diffusion edge to a Metal2 track over it
 
 
 def load(path="design/mirror.toml"):

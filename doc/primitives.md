@@ -100,6 +100,7 @@ extracted netlist and carrying only their capacitance (0.3 to 0.5 fF each to VSS
 resistor therefore hangs no body capacitance on PLUS, MINUS or the inner nodes, while postsim=1
 also lowers the model's own capacitance on the assumption that extraction supplies the rest. That
 is harmless at DC. What it costs the stage at 1.2 GHz was not simulated.
+
 ## mim
 
 The MIM primitive draws one cap_cmim of the kit: a Metal5 bottom plate, the MIM dielectric, an
@@ -176,3 +177,92 @@ The unit tests read each MIM's width and length back from the GDS with gdstk and
 with the netlist, for both cells and for three more sizes (6.0 by 3.0 um, the narrowest 1.14 by
 1.145 um, and 75 by 75 um). They also run the bench on the committed schematic netlists with the
 kit's cap_typ models and hold both capacitances to the hand value within 0.1 %.
+
+## mirror
+
+The tail mirror sinks about 200 IREF (10 mA) from the quad's common source SRC, so the stage's
+average current follows the chip's bias generator and not the process. It is a cascode of
+sg13_lv_nmos whose cascode is self-biased: IREF enters at the cascode gates, and an rppd of about
+3.5 kohm drops I·R from there to BIAS, the gate of the mirror level. The reference cascode's drain
+closes the loop on BIAS. This keeps the IREF pin one gate voltage plus I·R above VSS, where a
+second diode stack would put it two gate voltages up (DR-9).
+
+| port | layer | description |
+|---|---|---|
+| IREF | Metal3 | reference current in, cascode gates; left bus |
+| OUT | Metal4 | tail current in, the stage's SRC; collector above the cascodes |
+| VSS | Metal3 | sources, substrate ties and guard ring; left bus |
+
+### Parameters
+
+| parameter | value | description |
+|---|---|---|
+| ratio | 200 | output fingers over reference fingers, both levels |
+| reference_fingers | 4 | two units of two fingers around a shared drain |
+| w, l | 2.4 um, 0.6 um | finger of the mirror level |
+| cascode_w, cascode_l | 6.0 um, 0.5 um | finger of the cascode level |
+| rows | 6 | rows of 67 units in each level |
+| resistor_w, resistor_l, resistor_segments | 0.5 um, 2.0 um, 3 | rppd from IREF to BIAS |
+| tail_current | 10.5 mA | the fast corner's tail, for the current check |
+
+The values live in `design/mirror.toml`. The generator stops with a ValueError for an odd or zero
+reference finger count, reference units that cannot sit symmetrically in the middle rows, units
+that do not fill the rows evenly or leave no centre slot, a finger under the kit's minimum, and
+any conductor of the tail path over the kit's average current density (the DCCURRENTDENSITY of
+the technology LEF, 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal4).
+
+### Layout
+
+- The mirror level is 6 rows of 67 two-finger units with a dummy finger at each row end. The
+  four reference fingers are the centre units of rows 2 and 3, so their centroid is the array's
+  centre and every output unit around them shares their gate strap and their VSS diffusion.
+- The cascode level is 6 more rows of the same plan. Its sources differ between reference and
+  output, so the reference cascode sits alone in a channel row between the levels, and the slots
+  of the reference hold shorted dummy units.
+- Every row has a p+ tie strip under it, which keeps every N+ diffusion within 20 um of a
+  substrate tie (LU.b). The VSS sources drop onto the tie on Metal1.
+- Drains leave on Metal2 tracks over the rows. Metal3 straps every 11 um join the XOUT tracks of
+  both levels. Between them, Metal3 patches lift each OUT track to Metal4 columns that meet in a
+  collector above the array, where OUT is labelled. On the row tracks alone the tail current
+  dropped 17 mV from OUT to the far cascodes at slow (extracted, before the collector), which
+  cost 1.2 % of ratio at 0.3 V.
+- The buses of XOUT and VSS (3 um of Metal3) run on both sides, BIAS and IREF on the left.
+  The cell is 151 um by 97 um inside its guard ring.
+
+### Hand estimates
+
+- The pin sits at V(BIAS) + IREF·R. The three segments are
+  3 × (260 × 2.0 / 0.512 + 2 × 70) = 3.47 kohm by the model's sheet and head resistance, so at
+  tt the pin is 0.409 V + 0.173 V = 0.582 V. A schematic operating point at tt gave 0.583 V.
+- The ratio's spread is set by the reference, whose area is 9.6 um × 0.6 um = 5.76 um2. The kit's
+  mismatch gives sigma(Vt) = 3.9 mV um / 2.4 um = 1.63 mV and sigma(beta) = 0.5 % um / 2.4 um =
+  0.21 %. With gm/Id = 11.9 /V at tt (operating point), the current spread is
+  sqrt((11.9 × 1.63 mV)^2 + 0.21 %^2) = 1.94 %, plus 0.17 % from the length mismatch of four
+  fingers. The output's 200 times larger area adds 0.14 %. That is the 2 % that we sized for,
+  against a row of 2.5 %.
+- The reference's W/L of 16 is that of the architecture's probe, which holds the ratio at 0.3 V
+  at slow. Its length was cut from 1 um to 0.6 um to bring the area from 16 um2 down to the
+  5.76 um2 that the 2 % asks for, and the output level shrinks with it. A lower W/L raises the
+  overdrive instead: four fingers of 2 um by 1 um (W/L 8) lost 6.8 % of ratio at 0.3 V at slow
+  in a schematic probe on the kit's models (a sizing script not kept in the repository).
+
+### Results
+
+The bench `benches/mirror.sp` feeds IREF from VDD at the corner's value, holds OUT at 0.3 V and
+then at 1.0 V, and prints the ratio of the tail current to 200 IREF and VDD - V(IREF). The
+figures are from `signoff run signoff/tile.toml` on commit 8f81b2e, on the netlist that Magic
+extracted with R and C (1641 devices, 12727 resistors, 2305 fF of wiring).
+
+| corner | ratio error at 0.3 V | ratio error at 1.0 V | VDD - V(IREF) |
+|---|---|---|---|
+| tt | -0.87 % | +1.50 % | 0.610 V |
+| slow | -1.85 % | +1.75 % | 0.475 V |
+| fast | -0.50 % | +1.41 % | 0.758 V |
+| sf_hot | -1.53 % | +1.95 % | 0.515 V |
+| fs_cold | -0.66 % | +1.34 % | 0.718 V |
+
+Over 40 mismatch samples at tt the ratio's sigma over mean is 1.87 % at 0.3 V and at 1.0 V. The
+project rows hold the error within 3 % at both voltages at every corner, the spread at 2.5 %, and
+the headroom at 0.3 V at every corner. The unit tests read the gate sizes back from the GDS with
+gdstk, and run the committed schematic netlist at tt, where the ratio lies within 3 % of the
+drawn width ratio of 200 at both voltages.
