@@ -17,6 +17,7 @@ class Cell:
         self.top = self.layout.create_cell(name)
         self.subckt = Subckt(name, list(ports))
         self.labels = {}
+        self.parts = []         # subcircuits of child cells, written ahead of this one
 
     @property
     def ports(self):
@@ -48,9 +49,6 @@ class Cell:
     def child(self, name):
         return self.layout.create_cell(name)
 
-    def place(self, child, x=0.0, y=0.0):
-        self.top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(tech.dbu(x), tech.dbu(y))))
-
     def check_ports(self):
         missing = [net for net in self.ports if net not in self.labels]
         if missing:
@@ -61,5 +59,15 @@ class Cell:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
 
+    def adopt(self, part):
+        """Copy another generated cell into this layout as a child, and keep its subcircuit."""
+        child = self.layout.create_cell(part.name)
+        child.copy_tree(part.top)
+        self.parts += [*part.parts, part.subckt]
+        return child
+
+    def place(self, child, x=0.0, y=0.0):
+        self.top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(tech.dbu(x), tech.dbu(y))))
+
     def write_spice(self, path):
-        write(path, [self.subckt], self.source)
+        write(path, [*self.parts, self.subckt], self.source)
