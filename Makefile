@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 
 # Layouts go to build/gds. The netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
-CELLS := quad guard_ring rbias mim mim_couple
+CELLS := quad guard_ring rbias mim mim_couple capbank
 BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
 
 $(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py etalon/primitives/*.py etalon/blocks/*.py) $(wildcard design/*.toml)

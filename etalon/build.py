@@ -3,7 +3,7 @@ import sys
 from functools import partial
 from pathlib import Path
 
-from etalon.primitives import guard_ring, mim, quad, resistor
+from etalon.primitives import capbank, guard_ring, mim, quad, resistor
 
 GENERATORS = {
     "quad": quad.build,
@@ -11,6 +11,7 @@ GENERATORS = {
     "rbias": resistor.build,
     "mim": partial(mim.build, "unit"),
     "mim_couple": partial(mim.build, "couple"),
+    "capbank": capbank.build,
 }
 
 
