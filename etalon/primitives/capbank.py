@@ -11,16 +11,19 @@ BITS = 4
 PORTS = ["OUTP", "OUTN"] + [f"TUNE{bit}" for bit in range(BITS)] + ["VSS"]
 
 # GEOMETRY
-TRACK = 0.5                      # Metal2 to Metal4 tracks and links
+TRACK = 0.5                      # TUNE tracks and risers
+NODE_TRACK = 1.5                 # switch node tracks, wide because every ohm in series with a MIM costs Q
+DROP = 3.0                       # Metal4 from a bottom plate down to its switch node
 TRACK_SPACE = 0.4
 GAP = 0.6                        # between the switch and the DC-path resistors
-EDGE = 0.4                       # from a resistor to the side of its unit
+EDGE = 0.4                       # from the side of the left dummy column to the first TUNE riser
 BUS = 2.0                        # TopMetal1 bus beside each column
 BUS_CLEAR = 1.7                  # bus to MIM, so that a dummy's top plate keeps TM1.b from a passing bus
 HALF_SPACE = 1.0                 # from a unit's side to its bus, half the space between two buses
 BUS_MARGIN = snap(HALF_SPACE + BUS + BUS_CLEAR)
 MIM_GAP = 2.2                    # between the two MIMs of a unit, over TM1.b with the top plates' overhang
 VIA_PITCH = snap(tech.VN_A + tech.VN_B)
+MIN_SWITCH_W = snap(2 * tech.CNT_C + 2 * tech.CNT_A + tech.CNT_B)     # two contacts, so the strip takes a Via1
 
 
 @dataclass(frozen=True)
@@ -56,6 +59,9 @@ def check(params, unit):
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"switch finger count {fingers!r} is not a whole number of at least 1")
     mos.check_size(float(params["switch_w"]), float(params["switch_l"]))
+    if float(params["switch_w"]) < MIN_SWITCH_W - 1e-9:
+        raise ValueError(f"switch finger {params['switch_w']} um is under {MIN_SWITCH_W} um, "
+                         "the least whose source and drain strips take a Via1")
     segments = params["path_segments"]
     resistor.check_size(float(params["path_w"]), float(params["path_l"]), segments)
     if segments % 2:
@@ -121,15 +127,17 @@ def frame(params, unit):
 
     switch_width = snap(2 * mos.SD_END + fingers * fl + (fingers - 1) * mos.SD_INNER)
     res_width, res_height = resistor.size(pw, pl, segments)
-    lower = snap(2 * EDGE + 2 * res_width + 2 * GAP + switch_width)
+    # The resistors keep out from under the output buses, which would couple straight into them
+    inset = snap(HALF_SPACE + BUS + 1.0)
+    lower = snap(2 * inset + 2 * res_width + 2 * GAP + switch_width)
     upper = snap(2 * BUS_MARGIN + 2 * cw + MIM_GAP)
     width = snap_up(max(lower, upper))
 
     place = {"rail": rail, "track": snap(rail + TRACK_SPACE)}
-    place["devices"] = snap(place["track"] + TRACK + 0.5)
-    place["res_a"] = EDGE
-    place["switch"] = snap(EDGE + res_width + GAP + (width - lower) / 2)
-    place["res_b"] = snap(width - EDGE - res_width)
+    place["devices"] = snap(place["track"] + NODE_TRACK + 0.5)
+    place["res_a"] = inset
+    place["switch"] = snap(inset + res_width + GAP + (width - lower) / 2)
+    place["res_b"] = snap(width - inset - res_width)
     place["mim_p"] = BUS_MARGIN
     place["mim_n"] = snap(width - BUS_MARGIN - cw)
     return width, switch_width, res_height, place
@@ -144,7 +152,7 @@ def draw_unit(params, unit, source):
 
     # RAIL AND TRACKS
     tie_band(cell, 0.0, 0.0, width, place["rail"])
-    track0, track1 = place["track"], snap(place["track"] + TRACK)
+    track0, track1 = place["track"], snap(place["track"] + NODE_TRACK)
 
     # SWITCH
     diffusions = ["A" if index % 2 == 0 else "B" for index in range(fingers + 1)]
@@ -193,11 +201,12 @@ def draw_unit(params, unit, source):
     # BOTTOM PLATES TO THE SWITCH NODES
     # Each plate drops on Metal4 from a Via4 row on its south strip to the node's track.
     def drop(cap, low_x0, low_x1):
-        x0 = snap((max(cap.bottom[0], low_x0) + min(cap.bottom[2], low_x1)) / 2 - TRACK)
-        x1 = snap(x0 + 2 * TRACK)
+        x0 = snap((max(cap.bottom[0], low_x0) + min(cap.bottom[2], low_x1)) / 2 - DROP / 2)
+        x1 = snap(x0 + DROP)
         y_via = snap(cap.bottom[1] + tech.VN_C1 + tech.VN_A + tech.VN_C1)
         cell.box(tech.METAL4, x0, track0, x1, y_via)
-        vias(cell, tech.VIA4, x0, cap.bottom[1], x1, y_via)
+        cell.box(tech.METAL4, cap.bottom[0], cap.bottom[1], cap.bottom[2], y_via)
+        vias(cell, tech.VIA4, cap.bottom[0], cap.bottom[1], cap.bottom[2], y_via)
         return x0, x1
 
     x0, x1 = drop(cap_p, drawn_a.box[0], drawn_a.box[2])
