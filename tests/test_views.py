@@ -15,7 +15,7 @@ def labels(path):
     return sorted(label.text for label in top[0].labels if (label.layer, label.texttype) in TEXT_LAYERS)
 
 
-@pytest.mark.parametrize("name", ["quad", "guard_ring", "rbias", "mim", "mim_couple"])
+@pytest.mark.parametrize("name", ["quad", "guard_ring", "rbias", "mim", "mim_couple", "capbank"])
 def test_ports_equal_labels(built, name):
     gds, spice = built[name]
     subckt = netlist.read(spice)[name]

@@ -1,0 +1,205 @@
+import os
+import tomllib
+from collections import Counter
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from etalon import netlist, tech
+from etalon.analysis import deck
+from etalon.primitives import capbank, mim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "capbank.toml").read_text())
+MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+FIGURES = ["step_min_lsb", "c_off_ff", "span_pct", "rp_min_kohm"]
+
+
+def params(**change):
+    values = capbank.load(ROOT / "design" / "capbank.toml")
+    values.update(change)
+    return values
+
+
+# RANGES
+
+@pytest.mark.parametrize("case", CASES["refused"], ids=lambda case: case["name"])
+def test_refused_parameters(case):
+    change = {key: value for key, value in case.items() if key not in ("name", "says")}
+    with pytest.raises(ValueError, match=case["says"]):
+        capbank.build(params(**change), unit_source=ROOT / "design" / "mim.toml")
+
+
+@pytest.mark.parametrize("case", CASES["built"], ids=lambda case: case["name"])
+def test_edge_values_build(case):
+    change = {key: value for key, value in case.items() if key != "name"}
+    cell = capbank.build(params(**change), unit_source=ROOT / "design" / "mim.toml")
+    cell.check_ports()
+    assert Counter(bit for bit, _, _ in cell.units) == {0: 1, 1: 2, 2: 4, 3: 8}
+
+
+# GDS READ BACK
+
+def rectangles(cell, layer):
+    boxes = []
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1], depth=0):
+        assert len(polygon.points) == 4
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        boxes.append((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return boxes
+
+
+def inside(point, box):
+    return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
+
+
+def drawn_units(path):
+    """Each unit's bit, found from the GDS: gate jumper, its Via2, the Metal3 track and the labelled riser."""
+    library = gdstk.read_gds(str(path))
+    top = library.top_level()[0]
+    risers = {}
+    for label in top.labels:
+        if (label.layer, label.texttype) == tech.METAL4_TEXT and label.text.startswith("TUNE"):
+            box = next(box for box in rectangles(top, tech.METAL4) if inside(label.origin, box))
+            risers[label.text] = box
+    tracks = {}
+    for box in rectangles(top, tech.METAL3):
+        for name, riser in risers.items():
+            if riser[0] <= box[0] <= riser[2]:
+                tracks.setdefault(name, []).append(box)
+    bits = []
+    jumpers = rectangles(top, tech.METAL2)
+    via2 = rectangles(top, tech.VIA2)
+    for reference in top.references:
+        if reference.cell.name != "capbank_unit":
+            continue
+        x, y = reference.origin
+        width = reference.cell.bounding_box()[1][0]
+        mine = [box for box in jumpers if x < box[0] and box[2] < x + width and y < box[1] < y + 30]
+        assert len(mine) == 1
+        cut = next(via for via in via2 if inside(((via[0] + via[2]) / 2, (via[1] + via[3]) / 2), mine[0]))
+        centre = ((cut[0] + cut[2]) / 2, (cut[1] + cut[3]) / 2)
+        names = [name for name, boxes in tracks.items() if any(inside(centre, box) for box in boxes)]
+        assert len(names) == 1
+        bits.append(int(names[0][4:]))
+    return library, Counter(bits)
+
+
+def test_devices_read_back_per_bit(built):
+    gds, spice = built["capbank"]
+    library, bits = drawn_units(gds)
+    cells = {cell.name: cell for cell in library.cells}
+    unit = cells["capbank_unit"]
+
+    # sizes drawn in one unit
+    mims = sorted((round(b[2] - b[0], 4), round(b[3] - b[1], 4)) for b in rectangles(unit, tech.MIM))
+    active = [b for b in rectangles(unit, tech.ACTIV) if b[1] > 1.0]
+    assert len(active) == 1
+    switch = active[0]
+    fingers = [b for b in rectangles(unit, tech.GATPOLY)
+               if b[0] >= switch[0] and b[2] <= switch[2] and b[1] < switch[1] and b[3] > switch[3]]
+    drawn_fingers = Counter((round(switch[3] - switch[1], 4), round(b[2] - b[0], 4)) for b in fingers)
+
+    # sizes written in the netlist
+    subckts = netlist.read(spice)
+    written_mims, written_fingers = [], Counter()
+    for element in subckts["capbank_unit"].elements:
+        if element.model == tech.CMIM:
+            written_mims.append(tuple(round(netlist.spice_number(element.params[key]) * 1e6, 4) for key in ("w", "l")))
+        elif element.model == tech.NMOS_LV:
+            ng = int(element.params["ng"])
+            w = netlist.spice_number(element.params["w"]) * 1e6 / ng
+            written_fingers[(round(w, 4), round(netlist.spice_number(element.params["l"]) * 1e6, 4))] += ng
+    assert mims == sorted(written_mims) == [(7.2, 7.2), (7.2, 7.2)]
+    assert drawn_fingers == written_fingers == {(5.5, 0.13): 20}
+
+    # units per bit
+    written = Counter(int(element.nets[2][4:]) for element in subckts["capbank"].elements
+                      if element.model == "capbank_unit")
+    assert bits == written == {0: 1, 1: 2, 2: 4, 3: 8}
+    dummies = sum(1 for element in subckts["capbank"].elements if element.model == "capbank_dummy")
+    drawn_dummies = sum(1 for reference in library.top_level()[0].references if reference.cell.name == "capbank_dummy")
+    assert dummies == drawn_dummies == 20
+
+
+# BENCH
+
+def bench(folder, cell_text, header):
+    title, *body = (ROOT / "benches" / "capbank.sp").read_text().splitlines()
+    path = Path(folder) / "capbank_bench.sp"
+    path.write_text("\n".join([title, *header, cell_text, *body]) + "\n")
+    return path
+
+
+def kit_header():
+    models = MODELS / "models"
+    osdi = MODELS / "osdi"
+    return [
+        ".control",
+        f"pre_osdi {osdi / 'psp103.osdi'}",
+        f"pre_osdi {osdi / 'r3_cmc.osdi'}",
+        ".endc",
+        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
+        f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        ".param vdd=1.2",
+    ]
+
+
+def test_lsb_matches_the_hand_value(tmp_path):
+    # An on unit is two unit MIMs in series. Off, each MIM stays in series with the
+    # switch node's own capacitance (junctions, gate overlap and the rppd body), which is
+    # about as large as the MIM, so the step is expected near 0.52 of the series value.
+    cell = (ROOT / "netlist" / "capbank.spice").read_text()
+    raw = deck.run(bench(tmp_path, cell, kit_header()), tmp_path, "capbank_tt")
+    values = deck.read(raw, ["c_code0_ff", "c_code1_ff"])
+    size = mim.load(ROOT / "design" / "mim.toml")["unit"]
+    series = mim.capacitance(size["w"], size["l"]) / 2
+    ratio = (values["c_code1_ff"][0] - values["c_code0_ff"][0]) / series
+    assert 0.45 < ratio < 0.60
+
+
+def standin(folder, name, **values):
+    settings = {"w0": 1, "w1": 2, "w2": 4, "w3": 8, "rhigh": 1e9, "rlow": 1e9, **values}
+    line = ".param vdd=1.2 " + " ".join(f"{key}={value}" for key, value in settings.items())
+    text = (ROOT / "tests" / "cases" / "capbank_standin.spice").read_text()
+    raw = deck.run(bench(folder, text, [line]), folder, name)
+    return {key: value[0] for key, value in deck.read(raw, FIGURES + ["c_code15_ff"]).items()}
+
+
+def test_ideal_bank_reads_exactly(tmp_path):
+    values = standin(tmp_path, "ideal")
+    assert values["c_code15_ff"] == pytest.approx(150.0, rel=1e-6)
+    assert values["c_off_ff"] == pytest.approx(0.0, abs=1e-6)
+    assert values["step_min_lsb"] == pytest.approx(1.0, rel=1e-6)
+    assert values["span_pct"] == pytest.approx(100 * 2 * 150e-15 / 1.76e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("weights, least", [
+    ((1, 2, 4, 7.5), 0.5 / (14.5 / 15)),          # short MSB: code 8
+    ((0.4, 2, 4, 8), 0.4 / (14.4 / 15)),          # short LSB: code 1 comes first
+])
+def test_least_step_is_found_early_or_late(tmp_path, weights, least):
+    values = standin(tmp_path, "step", **dict(zip(("w0", "w1", "w2", "w3"), weights)))
+    assert values["step_min_lsb"] == pytest.approx(least, rel=1e-6)
+
+
+@pytest.mark.parametrize("rhigh, rlow", [(20e3, 40e3), (40e3, 20e3)])
+def test_worst_loss_is_found_at_either_end(tmp_path, rhigh, rlow):
+    # 20 kohm across the outputs is 10 kohm on each side
+    values = standin(tmp_path, "loss", rhigh=rhigh, rlow=rlow)
+    assert values["rp_min_kohm"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_bench_without_the_bank_fails(tmp_path):
+    with pytest.raises(deck.DeckError, match="no rawfile"):
+        deck.run(bench(tmp_path, "", [".param vdd=1.2"]), tmp_path, "capbank_missing")
+
+
+def test_garbled_bank_fails(tmp_path):
+    # spicelib refuses the unclosed subcircuit before ngspice runs
+    text = (ROOT / "tests" / "cases" / "capbank_standin.spice").read_text().replace(".ends capbank", "")
+    with pytest.raises((deck.DeckError, SyntaxError)):
+        deck.run(bench(tmp_path, text, [".param vdd=1.2 w0=1 w1=2 w2=4 w3=8 rhigh=1e9 rlow=1e9"]),
+                 tmp_path, "capbank_garbled")
