@@ -111,8 +111,8 @@ gate coupling capacitor of the stage. The tank and SRC capacitors will be drawn 
 
 | parameter | unit | mim | mim_couple |
 |---|---|---|---|
-| w, along x | um | 4.8 | 36.5 |
-| l, along y | um | 4.8 | 36.5 |
+| w, along x | um | 7.2 | 36.5 |
+| l, along y | um | 7.2 | 36.5 |
 
 | port | layer | description |
 |---|---|---|
@@ -145,10 +145,14 @@ corner, scaled by 0.9 at cap_bcs and 1.1 at cap_wcs:
 
 | cell | area term | fringe term | C at typ |
 |---|---|---|---|
-| mim | 34.56 fF | 0.77 fF | 35.33 fF |
+| mim | 77.76 fF | 1.15 fF | 78.91 fF |
 | mim_couple | 1998.4 fF | 5.84 fF | 2.004 pF |
 
 ### Results
+
+The unit grew from 4.8 to 7.2 um for the tuning bank (see capbank below). The table that follows
+is from the 4.8 um unit. A run of the spec rows on the tree of commit a8f2d71 read the 7.2 um unit
+at 80.56 fF (tt), 88.37 fF (slow) and 72.77 fF (fast), inside the moved row of 67.08 to 90.75 fF.
 
 The bench `benches/mim.sp` drives each top plate with 1 V AC at 2.4 GHz with the bottom plate
 grounded and prints C = Im(Y)/w. The figures below are from `signoff run signoff/tile.toml` on
@@ -176,3 +180,107 @@ The unit tests read each MIM's width and length back from the GDS with gdstk and
 with the netlist, for both cells and for three more sizes (6.0 by 3.0 um, the narrowest 1.14 by
 1.145 um, and 75 by 75 um). They also run the bench on the committed schematic netlists with the
 kit's cap_typ models and hold both capacitances to the hand value within 0.1 %.
+
+## capbank
+
+The capbank cell is the 4-bit tuning bank of the doubler tank, placed between OUTP and OUTN. Each
+unit is a mim unit capacitor from OUTP to node A, an sg13_lv_nmos switch from A to B with its gate
+on a TUNE bit, and a second mim unit from B to OUTN. Both switch nodes reach VSS through an rppd
+chain, so an off unit does not float. Bit k has 2^k units, written as repeated instances of the
+subcircuit capbank_unit in the same netlist file. The 15 units sit in a 3 by 5 array, and each
+bit's units are placed symmetrically about the centre slot, which holds the LSB. A ring of 20
+dummy units surrounds the array. A dummy (subcircuit capbank_dummy) holds the two MIMs only, with
+both plates on VSS through a TopVia1 and a via stack to the substrate rail. A p+ guard ring on VSS
+encloses everything, and every unit row has its own substrate rail tied into the ring.
+
+### Parameters
+
+| parameter | value | description |
+|---|---|---|
+| pattern | 33233 / 21012 / 33233 | bit of every active slot, top row first |
+| switch_fingers | 20 | switch fingers per unit |
+| switch_w | 5.5 um | per finger, 110 um in all; at least 0.64 um so the strips take a Via1 |
+| switch_l | 0.13 um | switch gate length |
+| path_w, path_l, path_segments | 0.5 um, 10 um, 8 | rppd chain per switch node, 41.7 kohm at 260 ohm/sq; the count must be even |
+| ring_margin, ring_width | 0.5 um, 0.6 um | guard ring, and the width of every unit's rail |
+
+The unit capacitor is [unit] of `design/mim.toml`, 7.2 by 7.2 um. The generator stops with a
+ValueError for a pattern that does not hold 1, 2, 4 and 8 units, and for sizes under the rules of
+the primitives that it uses.
+
+### Ports
+
+| port | layer | description |
+|---|---|---|
+| OUTP | TopMetal1 | bar above the guard ring, fed by a bus beside each active column |
+| OUTN | TopMetal1 | bar below the guard ring |
+| TUNE0 to TUNE3 | Metal4 | riser in the left dummy column; TUNE3 is the MSB |
+| VSS | Metal1 | guard ring, unit rails, switch bulk and rppd bodies |
+
+### Budget and hand estimate
+
+The tank needs 1.76 pF per side at 2.4 GHz, and a differential capacitance Cd counts 2 Cd per side.
+A span of plus and minus 13 % is 0.458 pF per side, or 15.3 fF of differential step per LSB at the
+corner with the least capacitance (fast, cap_bcs at 0.9). The loss row asks for 5.6 kohm per side,
+so one unit may load each side with at most 1/(15 x 5.6 kohm), which is 11.9 uS.
+
+- The unit is 1.5 fF/um2 times 51.84 um2 plus 40 aF/um times 28.8 um, or 78.91 fF. On, two units
+  in series give 39.5 fF between the outputs.
+- Off, each MIM stays in series with the capacitance of its switch node. The rppd chain is the
+  larger part of the off loss. At 2.4 GHz its body capacitance makes it a distributed RC line, and
+  the conductance it presents cannot fall below about 37 uS at 0.5 um width, whatever its length.
+  The loss seen from the output is that figure times the square of the MIM's divider. The switch
+  node must therefore carry roughly as much capacitance as the MIM, and the 110 um switch provides
+  most of it. We expect the step near 0.52 of the series value.
+- On, the switch's resistance in series with the MIMs sets the loss. At the slow corner the 110 um
+  switch costs 3.7 uS per unit, against the 5.95 uS that the differential budget leaves.
+
+One-unit probe decks on the kit models (not in the project) gave these figures per unit:
+
+| corner | on | off | step | conductance on | conductance off | span, 15 units | Rp per side |
+|---|---|---|---|---|---|---|---|
+| tt | 39.46 fF | 18.91 fF | 20.55 fF | 2.04 uS | 4.85 uS | 35.0 % | 6.88 kohm |
+| slow | 43.36 fF | 20.00 fF | 23.36 fF | 3.65 uS | 5.00 uS | 39.8 % | 6.67 kohm |
+| fast | 35.56 fF | 17.92 fF | 17.64 fF | 1.34 uS | 4.64 uS | 30.1 % | 7.18 kohm |
+
+The chain length was taken from a sweep at 7.4 um and 44 um of switch, where 8 segments of 10 um
+(about 42 kohm) gave the least off conductance. Shorter chains load the node with 1/R, and longer
+ones add body capacitance.
+
+### Results
+
+The bench `benches/capbank.sp` drives the bank with 0.5 V AC in antiphase on each output at
+2.4 GHz, with TUNE at VDD or 0 for each of the 16 codes. It prints each code's differential
+capacitance Im(Y)/w, each step over the mean step, the least step, the off capacitance, the span
+per side as a share of 1.76 pF, and the least parallel resistance per side, 1/(2 Re(Y)).
+
+| corner | span (schematic) | Rp (schematic) | span (extracted) | least step (extracted) | off (extracted) | Rp (extracted) |
+|---|---|---|---|---|---|---|
+| tt | 34.8 % | 6.96 kohm | 22.18 % | 0.993 LSB | 458.4 fF | 3.12 kohm |
+| slow | 39.5 % | 6.76 kohm | 25.62 % | 0.994 LSB | 486.6 fF | 2.39 kohm |
+| fast | 29.9 % | 7.27 kohm | 18.77 % | 0.992 LSB | 430.1 fF | 3.93 kohm |
+| sf_hot | 34.5 % | 6.87 kohm | 22.01 % | 0.993 LSB | 460.1 fF | 2.87 kohm |
+| fs_cold | 34.9 % | 6.92 kohm | 22.25 % | 0.993 LSB | 457.7 fF | 3.24 kohm |
+
+The schematic figures come from `signoff sim signoff/tile.toml capbank --schematic` on commit
+4e9918f, whose netlist is unchanged since. The extracted figures come from
+`signoff run signoff/tile.toml --only drc,lvs,pex,spec` on the tree of commit a8f2d71. DRC, LVS
+and extraction with R and C pass, and the step row passes, but the extracted bank fails
+capbank_span at every corner and capbank_loss at every corner. The off capacitance grows by
+about 12 fF per unit, and the loss worsens at every code, most at code 15. An earlier layout with
+0.5 um node tracks, two Via4 per plate and the resistors under the output buses read 1.47 kohm at
+slow, so the series resistance of the wiring between each MIM and its switch is the first
+suspect, with the capacitance of that wiring on the switch nodes next. The layout still needs to
+be reworked (the switch directly under the plates and a shorter, wider path) before the bank can
+be signed off.
+
+### Checks
+
+- `tests/test_capbank.py` reads every unit's bit back from the GDS with gdstk (gate jumper, Via2,
+  Metal3 track and the labelled riser) and holds the units per bit, the MIM sizes and the switch
+  fingers to the netlist.
+- The same file runs the bench on the committed schematic netlist at tt and holds the first step
+  between 0.45 and 0.60 of the series hand value. A unit of half area reads near 0.26 and a unit
+  with one MIM missing near 0 or above 1, so both fail.
+- The bench's figures are tested on an ideal stand-in bank, with the least step early and late
+  and the worst loss at code 0 and at code 15.
