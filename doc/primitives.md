@@ -280,7 +280,7 @@ be signed off.
   Metal3 track and the labelled riser) and holds the units per bit, the MIM sizes and the switch
   fingers to the netlist.
 - The same file runs the bench on the committed schematic netlist at tt and holds the first step
-  between 0.45 and 0.60 of the series hand value. A unit of half area reads near 0.26 and a unit
-  with one MIM missing near 0 or above 1, so both fail.
+  between 0.45 and 0.60 of the series hand value. By hand, a unit of half area would read near
+  0.26 and a unit with one MIM missing near 0 or above 1. Neither case was simulated.
 - The bench's figures are tested on an ideal stand-in bank, with the least step early and late
   and the worst loss at code 0 and at code 15.
