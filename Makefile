@@ -36,6 +36,7 @@ checks: build
 	$(PY) -m etalon.checks.ring build/gds/quad.gds
 	$(PY) -m etalon.checks.ring build/gds/guard_ring.gds
 	$(PY) -m etalon.checks.rbody build/gds/rbias.gds build/netlist/rbias.spice
+	$(PY) -m etalon.checks.rbody build/gds/capbank.gds build/netlist/capbank.spice
 
 # Analysis plots, committed under doc/figures
 $(VENV)/plot-installed: $(VENV)/installed

@@ -8,6 +8,7 @@ import pytest
 
 from etalon import netlist, tech
 from etalon.analysis import deck
+from etalon.checks import rbody
 from etalon.primitives import capbank, mim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +37,7 @@ def test_edge_values_build(case):
     change = {key: value for key, value in case.items() if key != "name"}
     cell = capbank.build(params(**change), unit_source=ROOT / "design" / "mim.toml")
     cell.check_ports()
-    assert Counter(bit for bit, _, _ in cell.units) == {0: 1, 1: 2, 2: 4, 3: 8}
+    assert Counter(bit for bit, _ in cell.units) == {0: 1, 1: 2, 2: 4, 3: 8}
 
 
 # GDS READ BACK
@@ -55,34 +56,24 @@ def inside(point, box):
 
 
 def drawn_units(path):
-    """Each unit's bit, found from the GDS: gate jumper, its Via2, the Metal3 track and the labelled riser."""
+    """Each unit's bit, found from the GDS: the Via1 of its gate onto a labelled TUNE line."""
     library = gdstk.read_gds(str(path))
     top = library.top_level()[0]
-    risers = {}
+    lines = {}
     for label in top.labels:
-        if (label.layer, label.texttype) == tech.METAL4_TEXT and label.text.startswith("TUNE"):
-            box = next(box for box in rectangles(top, tech.METAL4) if inside(label.origin, box))
-            risers[label.text] = box
-    tracks = {}
-    for box in rectangles(top, tech.METAL3):
-        for name, riser in risers.items():
-            if riser[0] <= box[0] <= riser[2]:
-                tracks.setdefault(name, []).append(box)
+        if (label.layer, label.texttype) == tech.METAL2_TEXT and label.text.startswith("TUNE"):
+            lines[label.text] = next(box for box in rectangles(top, tech.METAL2) if inside(label.origin, box))
+    assert sorted(lines) == [f"TUNE{bit}" for bit in range(capbank.BITS)]
+    via1 = rectangles(top, tech.VIA1)
     bits = []
-    jumpers = rectangles(top, tech.METAL2)
-    via2 = rectangles(top, tech.VIA2)
     for reference in top.references:
         if reference.cell.name != "capbank_unit":
             continue
-        x, y = reference.origin
-        width = reference.cell.bounding_box()[1][0]
-        mine = [box for box in jumpers if x < box[0] and box[2] < x + width and y < box[1] < y + 30]
-        assert len(mine) == 1
-        cut = next(via for via in via2 if inside(((via[0] + via[2]) / 2, (via[1] + via[3]) / 2), mine[0]))
-        centre = ((cut[0] + cut[2]) / 2, (cut[1] + cut[3]) / 2)
-        names = [name for name, boxes in tracks.items() if any(inside(centre, box) for box in boxes)]
-        assert len(names) == 1
-        bits.append(int(names[0][4:]))
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        found = {name for via in via1 for name, line in lines.items()
+                 if y0 < via[1] < y1 and inside(((via[0] + via[2]) / 2, (via[1] + via[3]) / 2), line)}
+        assert len(found) == 1, found
+        bits.append(int(found.pop()[4:]))
     return library, Counter(bits)
 
 
@@ -91,12 +82,14 @@ def test_devices_read_back_per_bit(built):
     library, bits = drawn_units(gds)
     cells = {cell.name: cell for cell in library.cells}
     unit = cells["capbank_unit"]
+    design = params()
+    size = mim.load(ROOT / "design" / "mim.toml")["unit"]
 
     # sizes drawn in one unit
     mims = sorted((round(b[2] - b[0], 4), round(b[3] - b[1], 4)) for b in rectangles(unit, tech.MIM))
-    active = [b for b in rectangles(unit, tech.ACTIV) if b[1] > 1.0]
-    assert len(active) == 1
-    switch = active[0]
+    switch = [b for b in rectangles(unit, tech.ACTIV) if b[3] - b[1] > 1.0]
+    assert len(switch) == 1
+    switch = switch[0]
     fingers = [b for b in rectangles(unit, tech.GATPOLY)
                if b[0] >= switch[0] and b[2] <= switch[2] and b[1] < switch[1] and b[3] > switch[3]]
     drawn_fingers = Counter((round(switch[3] - switch[1], 4), round(b[2] - b[0], 4)) for b in fingers)
@@ -111,16 +104,22 @@ def test_devices_read_back_per_bit(built):
             ng = int(element.params["ng"])
             w = netlist.spice_number(element.params["w"]) * 1e6 / ng
             written_fingers[(round(w, 4), round(netlist.spice_number(element.params["l"]) * 1e6, 4))] += ng
-    assert mims == sorted(written_mims) == [(7.2, 7.2), (7.2, 7.2)]
-    assert drawn_fingers == written_fingers == {(5.5, 0.13): 20}
+    assert mims == sorted(written_mims) == [(size["w"], size["l"])] * 2
+    assert drawn_fingers == written_fingers == {(design["switch_w"], design["switch_l"]): design["switch_fingers"]}
 
-    # units per bit
+    # units per bit, and the dummy ring
     written = Counter(int(element.nets[2][4:]) for element in subckts["capbank"].elements
                       if element.model == "capbank_unit")
     assert bits == written == {0: 1, 1: 2, 2: 4, 3: 8}
     dummies = sum(1 for element in subckts["capbank"].elements if element.model == "capbank_dummy")
     drawn_dummies = sum(1 for reference in library.top_level()[0].references if reference.cell.name == "capbank_dummy")
-    assert dummies == drawn_dummies == 20
+    assert dummies == drawn_dummies == 3 * (len(design["order"]) + 2) - len(design["order"])
+
+
+def test_dc_path_bodies_read_back(built):
+    gds, spice = built["capbank"]
+    result = rbody.check(gds, spice)
+    assert result.drawn == result.wanted == 2 * capbank.BITS * params()["path_segments"]
 
 
 # BENCH
@@ -148,9 +147,11 @@ def kit_header():
 
 
 def test_lsb_matches_the_hand_value(tmp_path):
-    # An on unit is two unit MIMs in series. Off, each MIM stays in series with the
-    # switch node's own capacitance (junctions, gate overlap and the rppd body), which is
-    # about as large as the MIM, so the step is expected near 0.52 of the series value.
+    # An on unit is two unit MIMs in series. Off, each MIM stays in series with the switch
+    # node's own capacitance (junctions, gate overlap and drain coupling, about 0.65 fF per um
+    # of switch in a schematic probe, 76 fF for 117.6 um), so the step is expected near
+    # 83/(83 + 76) = 0.52 of the series value. A unit of half the area gives 0.18 and a
+    # missing series MIM about 1.
     cell = (ROOT / "netlist" / "capbank.spice").read_text()
     raw = deck.run(bench(tmp_path, cell, kit_header()), tmp_path, "capbank_tt")
     values = deck.read(raw, ["c_code0_ff", "c_code1_ff"])

@@ -11,29 +11,34 @@ BITS = 4
 PORTS = ["OUTP", "OUTN"] + [f"TUNE{bit}" for bit in range(BITS)] + ["VSS"]
 
 # GEOMETRY
-TRACK = 0.5                      # TUNE tracks and risers
-NODE_TRACK = 1.5                 # switch node tracks, wide because every ohm in series with a MIM costs Q
-DROP = 3.0                       # Metal4 from a bottom plate down to its switch node
-TRACK_SPACE = 0.4
-GAP = 0.6                        # between the switch and the DC-path resistors
-EDGE = 0.4                       # from the side of the left dummy column to the first TUNE riser
-BUS = 2.0                        # TopMetal1 bus beside each column
-BUS_CLEAR = 1.7                  # bus to MIM, so that a dummy's top plate keeps TM1.b from a passing bus
-HALF_SPACE = 1.0                 # from a unit's side to its bus, half the space between two buses
-BUS_MARGIN = snap(HALF_SPACE + BUS + BUS_CLEAR)
-MIM_GAP = 2.2                    # between the two MIMs of a unit, over TM1.b with the top plates' overhang
-VIA_PITCH = snap(tech.VN_A + tech.VN_B)
-MIN_SWITCH_W = snap(2 * tech.CNT_C + 2 * tech.CNT_A + tech.CNT_B)     # two contacts, so the strip takes a Via1
+RAIL = 0.6                       # p+ tie along the bottom of every slot
+SIDE = 0.9                       # slot edge to MIM, half of TM1.b between neighbouring top plates with their overhang
+MIM_GAP = 1.8                    # between the two MIMs of a slot: TM1.b and the plates' overhang, with Metal5 apart
+TUNE_WIDTH = 0.3                 # Metal2 TUNE lines at the column's edges, bits 0 and 1 left, 2 and 3 right
+TUNE_SPACE = 0.25
+TUNE_EDGE = 0.1                  # slot edge to the outer TUNE line
+SWITCH_STRIP = 0.21              # Metal1 over the switch's drains, Via1 with V1.c; narrower than usual to keep A from B
+STRAP_GAP = 0.8                  # between the A and B straps over the switch
+STRAP_MARGIN = 0.2               # from the switch diffusion's edges to its straps
+LINK = 1.3                       # Metal4 between the units of a bit, beside the switch row
+# Two rows of Via4 on each bottom plate's reach: at 9 ohm a via, one row of 21 cost a quarter ohm
+REACH = snap_up(tech.MIM_I + 2 * tech.VN_A + tech.VN_B + tech.VN_C1)
+ROUTE = (1.2, 1.7)               # y of the Metal4 run from a bit's A node to its DC path, above the tie stacks
+VIA_ARRAY_PITCH = snap(tech.VN_A + tech.VN_B1)
+TIE_TO_DIFFUSION = snap(tech.PSD_C1 + tech.PSD_J + tech.GAT_C)
+RESISTOR_LIFT = snap(tech.PSD_C1 + tech.EXTB_C)                  # EXTBlock of a DC path to the rail's pSD
 
 
 @dataclass(frozen=True)
-class Unit:
-    cell: Cell
+class Frame:
+    """Places inside one slot of the array, in um from its lower-left corner."""
     width: float
     height: float
-    gate: tuple                  # Metal1 bar over the gate contacts
-    tracks: list                 # y0 of each TUNE track, bit 0 first
-    mim_y: float                 # lower edge of both MIMs
+    mim_p: float                 # x of the MIM on OUTP
+    mim_n: float                 # x of the MIM on OUTN
+    mim_y: float
+    switch_y: float              # bottom of the switch diffusion
+    tune: list                   # x0 of each TUNE line, bit 0 first
 
 
 # PARAMETERS
@@ -43,25 +48,20 @@ def load(path="design/capbank.toml"):
 
 
 def check(params, unit):
-    pattern = params["pattern"]
-    if not isinstance(pattern, list) or not pattern or any(not isinstance(row, str) for row in pattern):
-        raise ValueError("the bank pattern must be a list of rows of bit digits")
-    if len({len(row) for row in pattern}) != 1:
-        raise ValueError("the rows of the bank pattern differ in length")
-    digits = "".join(pattern)
-    if any(digit not in "0123" for digit in digits):
-        raise ValueError(f"the bank pattern holds {digits!r}; every slot must be a bit from 0 to 3")
+    order = params["order"]
+    if not isinstance(order, str) or any(digit not in "0123" for digit in order):
+        raise ValueError(f"bank order {order!r} must be a string of bits from 0 to 3")
     for bit in range(BITS):
-        if digits.count(str(bit)) != 2 ** bit:
-            raise ValueError(f"bit {bit} has {digits.count(str(bit))} units in the pattern, not {2 ** bit}")
+        if order.count(str(bit)) != 2 ** bit:
+            raise ValueError(f"bit {bit} has {order.count(str(bit))} units in the order, not {2 ** bit}")
+    groups = [digit for index, digit in enumerate(order) if index == 0 or order[index - 1] != digit]
+    if len(groups) != BITS:
+        raise ValueError(f"bank order {order}: the units of a bit must sit next to each other")
 
     fingers = params["switch_fingers"]
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"switch finger count {fingers!r} is not a whole number of at least 1")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise ValueError(f"switch finger count {fingers!r} must be even and at least 2")
     mos.check_size(float(params["switch_w"]), float(params["switch_l"]))
-    if float(params["switch_w"]) < MIN_SWITCH_W - 1e-9:
-        raise ValueError(f"switch finger {params['switch_w']} um is under {MIN_SWITCH_W} um, "
-                         "the least whose source and drain strips take a Via1")
     segments = params["path_segments"]
     resistor.check_size(float(params["path_w"]), float(params["path_l"]), segments)
     if segments % 2:
@@ -72,12 +72,43 @@ def check(params, unit):
         raise ValueError(f"ring margin {margin} um must be on the grid and at least {resistor.RING_MARGIN} um")
 
 
+def frame(params, unit):
+    cw, cl = float(unit["w"]), float(unit["l"])
+    fingers, fw, fl = params["switch_fingers"], float(params["switch_w"]), float(params["switch_l"])
+    width = snap(2 * SIDE + 2 * cw + MIM_GAP)
+    row = snap(2 * mos.SD_END + fingers * fl + (fingers - 1) * mos.SD_INNER)
+
+    mim_y = snap(RAIL + REACH + 0.05)
+    switch_y = snap(RAIL + TIE_TO_DIFFUSION)
+    # the slot holds a bottom plate with its reach, and Metal5 space to the next one
+    height = snap_up(cl + tech.MIM_C + REACH + tech.MN_E)
+    pitch = snap(TUNE_WIDTH + TUNE_SPACE)
+    tune = [TUNE_EDGE, snap(TUNE_EDGE + pitch), snap(width - TUNE_EDGE - pitch - TUNE_WIDTH),
+            snap(width - TUNE_EDGE - TUNE_WIDTH)]
+    left = snap(width / 2 - row / 2)
+    if left < tune[1] + TUNE_WIDTH + 0.5 or left < SIDE - tech.MIM_C + LINK + 0.3:
+        raise ValueError(f"a switch of {fingers} fingers ({row} um) leaves no room for the TUNE lines and the node links")
+    strap = snap((fw - 2 * STRAP_MARGIN - STRAP_GAP) / 2)
+    if strap < tech.VN_A + 2 * tech.VN_C1 - 1e-9:
+        raise ValueError(f"a switch finger of {fw} um leaves straps of {strap} um, under the "
+                         f"{snap(tech.VN_A + 2 * tech.VN_C1)} um that a via with its endcaps needs")
+    top_of_switch = switch_y + fw + 1.0
+    if top_of_switch > height:
+        raise ValueError(f"a switch finger of {fw} um does not fit under the slot's MIM")
+    return Frame(width, height, SIDE, snap(SIDE + cw + MIM_GAP), mim_y, switch_y, tune)
+
+
 # WIRING HELPERS
 
-def vias(cell, spec, x0, y0, x1, y1, pitch=VIA_PITCH, size=tech.VN_A, enclosure=tech.VN_C1):
-    """As many vias as fit in the box with the given enclosure, centred in it."""
-    columns = int((x1 - x0 - 2 * enclosure - size + 1e-9) // pitch) + 1
-    rows = int((y1 - y0 - 2 * enclosure - size + 1e-9) // pitch) + 1
+def vias(cell, spec, x0, y0, x1, y1, size=tech.VN_A, space=tech.VN_B, enclosure=tech.VN_C1):
+    """As many vias as fit in the box with the given enclosure, centred, at the array pitch past 3 by 3."""
+    def count(length, pitch):
+        return int((length - 2 * enclosure - size + 1e-9) // pitch) + 1
+    pitch = snap(size + space)
+    columns, rows = count(x1 - x0, pitch), count(y1 - y0, pitch)
+    if columns > 3 and rows > 3 and spec != tech.TOPVIA1:
+        pitch = VIA_ARRAY_PITCH
+        columns, rows = count(x1 - x0, pitch), count(y1 - y0, pitch)
     if columns < 1 or rows < 1:
         raise ValueError(f"no room for a via in ({x0}, {y0}) to ({x1}, {y1})")
     first_x = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
@@ -88,163 +119,111 @@ def vias(cell, spec, x0, y0, x1, y1, pitch=VIA_PITCH, size=tech.VN_A, enclosure=
             cell.box(spec, x, y, snap(x + size), snap(y + size))
 
 
+METALS = [tech.METAL1, tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5]
+CUTS = [tech.VIA1, tech.VIA2, tech.VIA3, tech.VIA4]
+
+
 def stack(cell, x0, y0, x1, y1, low, high):
-    """Vias and pads from metal low up to metal high (1 to 5) over one box."""
-    metals = [tech.METAL1, tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5]
-    cuts = [tech.VIA1, tech.VIA2, tech.VIA3, tech.VIA4]
+    """Metal and vias from metal low up to metal high (1 to 5) over one box."""
     for level in range(low, high + 1):
-        cell.box(metals[level - 1], x0, y0, x1, y1)
+        cell.box(METALS[level - 1], x0, y0, x1, y1)
     for level in range(low, high):
-        vias(cell, cuts[level - 1], x0, y0, x1, y1)
+        vias(cell, CUTS[level - 1], x0, y0, x1, y1)
 
 
-def via_column(cell, spec, strip, enclosure):
-    """One column of vias along a Metal1 strip, with endcaps at its ends."""
-    half = snap(tech.VN_A / 2 + tech.VN_C1)
-    vias(cell, spec, snap(strip.xc - half), snap(strip.y0 + enclosure - tech.VN_C1), snap(strip.xc + half),
-         snap(strip.y1 - enclosure + tech.VN_C1), enclosure=tech.VN_C1)
-
-
-def tie_band(cell, x0, y0, x1, y1):
-    """p+ substrate tie with contacts on Metal1."""
-    cell.box(tech.ACTIV, x0, y0, x1, y1)
-    cell.box(tech.METAL1, x0, y0, x1, y1)
-    grow = tech.PSD_C1
-    cell.box(tech.PSD, snap(x0 - grow), snap(y0 - grow), snap(x1 + grow), snap(y1 + grow))
-    # contacts stay clear of the ends, where the band abuts the next unit's
+def rail(cell, width):
+    """p+ tie along the bottom of a slot; neighbouring slots' rails abut into one."""
+    cell.box(tech.ACTIV, 0.0, 0.0, width, RAIL)
+    cell.box(tech.METAL1, 0.0, 0.0, width, RAIL)
+    cell.box(tech.PSD, 0.0, -tech.PSD_C1, width, snap(RAIL + tech.PSD_C1))
     clear = snap(tech.CNT_B / 2)
-    guard_ring._contacts_along(cell.box, snap(x0 + clear), y0, snap(x1 - clear), y1, True)
+    guard_ring._contacts_along(cell.box, clear, 0.0, snap(width - clear), RAIL, True)
 
 
-# UNITS
+def reach_bar(cap, reach):
+    """Metal4 under the Via4 rows on a bottom plate's reach, clear of the MIM by MIM.i."""
+    height = snap(REACH - tech.MIM_I)
+    if reach == "south":
+        return (cap.bottom[0], cap.bottom[1], cap.bottom[2], snap(cap.bottom[1] + height))
+    return (cap.bottom[0], snap(cap.bottom[3] - height), cap.bottom[2], cap.bottom[3])
 
-def frame(params, unit):
-    """Width of a unit and the place of its parts, shared by the unit and the dummy."""
-    cw, cl = float(unit["w"]), float(unit["l"])
-    fingers, fw, fl = params["switch_fingers"], float(params["switch_w"]), float(params["switch_l"])
-    pw, pl, segments = float(params["path_w"]), float(params["path_l"]), params["path_segments"]
-    rail = float(params["ring_width"])
 
-    switch_width = snap(2 * mos.SD_END + fingers * fl + (fingers - 1) * mos.SD_INNER)
-    res_width, res_height = resistor.size(pw, pl, segments)
-    # The resistors keep out from under the output buses, which would couple straight into them
-    inset = snap(HALF_SPACE + BUS + 1.0)
-    lower = snap(2 * inset + 2 * res_width + 2 * GAP + switch_width)
-    upper = snap(2 * BUS_MARGIN + 2 * cw + MIM_GAP)
-    width = snap_up(max(lower, upper))
-
-    place = {"rail": rail, "track": snap(rail + TRACK_SPACE)}
-    place["devices"] = snap(place["track"] + NODE_TRACK + 0.5)
-    place["res_a"] = inset
-    place["switch"] = snap(inset + res_width + GAP + (width - lower) / 2)
-    place["res_b"] = snap(width - inset - res_width)
-    place["mim_p"] = BUS_MARGIN
-    place["mim_n"] = snap(width - BUS_MARGIN - cw)
-    return width, switch_width, res_height, place
-
+# SLOTS
 
 def draw_unit(params, unit, source):
+    """Unit capacitor of the bank: OUTP - MIM - switch - MIM - OUTN, switch nodes A and B as ports."""
     cw, cl = float(unit["w"]), float(unit["l"])
     fingers, fw, fl = params["switch_fingers"], float(params["switch_w"]), float(params["switch_l"])
-    pw, pl, segments = float(params["path_w"]), float(params["path_l"]), params["path_segments"]
-    width, switch_width, res_height, place = frame(params, unit)
-    cell = Cell("capbank_unit", ["P", "N", "G", "VSS"], source)
+    place = frame(params, unit)
+    cell = Cell("capbank_unit", ["P", "N", "G", "A", "B", "VSS"], source)
+    rail(cell, place.width)
 
-    # RAIL AND TRACKS
-    tie_band(cell, 0.0, 0.0, width, place["rail"])
-    track0, track1 = place["track"], snap(place["track"] + NODE_TRACK)
-
-    # SWITCH
+    # SWITCH; its drains alternate between the two nodes
     diffusions = ["A" if index % 2 == 0 else "B" for index in range(fingers + 1)]
+    row_width = snap(2 * mos.SD_END + fingers * fl + (fingers - 1) * mos.SD_INNER)
     row = mos.draw_row(cell, "nmos", fw, fl, ["G"] * fingers, diffusions,
-                       x0=place["switch"], y0=snap(place["devices"] + tech.GAT_C))
+                       x0=snap(place.width / 2 - row_width / 2), y0=place.switch_y, strip=SWITCH_STRIP)
     cell.subckt.mos("1", "A", "G", "B", "VSS", tech.NMOS_LV, snap(fingers * fw), fl, ng=fingers)
-    for strip in row.sd:
-        via_column(cell, tech.VIA1, strip, tech.V1_C1)
-        if strip.net == "A":
-            cell.box(tech.METAL2, strip.x0, track0, strip.x1, strip.y1)
+
+    # Metal2 and Metal3 straps over the row, A on the lower half and B on the upper, held apart
+    # by STRAP_GAP because every fF between them adds to the bank's off capacitance
+    middle = snap(place.switch_y + fw / 2)
+    half = snap(STRAP_GAP / 2)
+    straps = {"A": (snap(place.switch_y + STRAP_MARGIN), snap(middle - half)),
+              "B": (snap(middle + half), snap(place.switch_y + fw - STRAP_MARGIN))}
+    for net, (y0, y1) in straps.items():
+        cell.box(tech.METAL2, row.x0, y0, row.x1, y1)
+        cell.box(tech.METAL3, row.x0, y0, row.x1, y1)
+        vias(cell, tech.VIA2, row.x0, y0, row.x1, y1)
+        for strip in row.sd:
+            if strip.net == net:
+                half_via = snap(tech.VN_A / 2 + tech.VN_C)
+                vias(cell, tech.VIA1, snap(strip.xc - half_via), y0, snap(strip.xc + half_via), y1,
+                     enclosure=tech.VN_C)
+    gate = (row.pads[0].x0, row.pads[0].y0, row.pads[-1].x1, row.pads[0].y1)
+    cell.box(tech.METAL1, *gate)
+
+    # CAPACITORS, top plates on the ports, bottom plates on the switch nodes. The plate on A
+    # reaches down past the A strap and the plate on B up past the B strap, so that each
+    # node's Metal4 sheet lies over its own strap alone.
+    cap_p = mim.draw(cell, place.mim_p, place.mim_y, cw, cl, "P", "A", name="P", reach="south", reach_length=REACH)
+    cap_n = mim.draw(cell, place.mim_n, place.mim_y, cw, cl, "N", "B", name="N", reach="north", reach_length=REACH)
+    for net, cap, reach in (("A", cap_p, "south"), ("B", cap_n, "north")):
+        y0, y1 = straps[net]
+        bar = reach_bar(cap, reach)
+        vias(cell, tech.VIA4, *bar)
+        if reach == "south":
+            cell.box(tech.METAL4, cap.bottom[0], bar[1], cap.bottom[2], y1)
         else:
-            cell.box(tech.METAL2, strip.x0, strip.y0, strip.x1, strip.y1)
-            via_column(cell, tech.VIA2, strip, tech.VN_C1)
-            cell.box(tech.METAL3, strip.x0, track0, strip.x1, strip.y1)
-    pads = row.pads
-    gate = cell.box(tech.METAL1, pads[0].x0, pads[0].y0, pads[-1].x1, snap(pads[0].y1 + 0.3))
-    a_strips = [strip for strip in row.sd if strip.net == "A"]
-    b_strips = [strip for strip in row.sd if strip.net == "B"]
-
-    # DC PATHS
-    # Both chains run from their switch node up and back down to the rail, so both ends sit low.
-    drawn_a = resistor.draw(cell, place["res_a"], place["devices"], pw, pl, segments, "A", "VSS", name="A")
-    drawn_b = resistor.draw(cell, place["res_b"], place["devices"], pw, pl, segments, "B", "VSS", name="B")
-    for drawn in (drawn_a, drawn_b):
-        end = drawn.minus
-        cell.box(tech.METAL1, end[0], 0.0, end[2], end[3])
-    head = drawn_a.plus
-    cell.box(tech.METAL1, head[0], track0, head[2], head[3])
-    stack(cell, head[0], track0, head[2], track1, 1, 2)
-    head = drawn_b.plus
-    cell.box(tech.METAL1, head[0], track0, head[2], head[3])
-    stack(cell, head[0], track0, head[2], track1, 1, 3)
-
-    # TUNE TRACKS, drawn by the bank across each row
-    tracks_y0 = snap(gate[3] + TRACK_SPACE)
-    tracks = [snap(tracks_y0 + bit * (TRACK + TRACK_SPACE)) for bit in range(BITS)]
-    top_of_lower = max(tracks[-1] + TRACK, drawn_a.box[3], row.y1)
-
-    # CAPACITORS
-    mim_y = snap(top_of_lower + 0.5 + mim.BOTTOM_REACH)
-    cap_p = mim.draw(cell, place["mim_p"], mim_y, cw, cl, "P", "A", name="P")
-    cap_n = mim.draw(cell, place["mim_n"], mim_y, cw, cl, "N", "B", name="N")
-    cell.box(tech.TOPMETAL1, HALF_SPACE, cap_p.top[1], cap_p.top[2], cap_p.top[3])
-    cell.box(tech.TOPMETAL1, cap_n.top[0], cap_n.top[1], snap(width - HALF_SPACE), cap_n.top[3])
-
-    # BOTTOM PLATES TO THE SWITCH NODES
-    # Each plate drops on Metal4 from a Via4 row on its south strip to the node's track.
-    def drop(cap, low_x0, low_x1):
-        x0 = snap((max(cap.bottom[0], low_x0) + min(cap.bottom[2], low_x1)) / 2 - DROP / 2)
-        x1 = snap(x0 + DROP)
-        y_via = snap(cap.bottom[1] + tech.VN_C1 + tech.VN_A + tech.VN_C1)
-        cell.box(tech.METAL4, x0, track0, x1, y_via)
-        cell.box(tech.METAL4, cap.bottom[0], cap.bottom[1], cap.bottom[2], y_via)
-        vias(cell, tech.VIA4, cap.bottom[0], cap.bottom[1], cap.bottom[2], y_via)
-        return x0, x1
-
-    x0, x1 = drop(cap_p, drawn_a.box[0], drawn_a.box[2])
-    stack(cell, x0, track0, x1, track1, 2, 4)
-    cell.box(tech.METAL2, min(x0, drawn_a.plus[0]), track0, a_strips[-1].x1, track1)
-    x0, x1 = drop(cap_n, drawn_b.box[0], drawn_b.box[2])
-    stack(cell, x0, track0, x1, track1, 3, 4)
-    cell.box(tech.METAL3, b_strips[0].x0, track0, max(x1, drawn_b.plus[2]), track1)
-
-    height = snap_up(cap_p.bottom[3] + 0.3)
-    return Unit(cell, width, height, gate, tracks, mim_y)
+            cell.box(tech.METAL4, cap.bottom[0], y0, cap.bottom[2], bar[3])
+        x0, x1 = max(row.x0, cap.bottom[0]), min(row.x1, cap.bottom[2])
+        vias(cell, tech.VIA3, x0, y0, x1, y1)
+    return cell, place, gate, straps, (cap_p.top, cap_n.top)
 
 
-def draw_dummy(params, unit, source, width, mim_y):
-    """A unit's two MIMs with both plates on VSS, tied down to the rail."""
+def draw_dummy(params, unit, source):
+    """A slot's two MIMs on VSS, drawn as the unit's, on one Metal5 plate tied down to the rail.
+
+    The top plates are tied by the bank, which joins them on TopMetal1 and ties them to the
+    bottom plates in the lowest row, where a TopVia1 pad below a MIM meets no plate.
+    """
     cw, cl = float(unit["w"]), float(unit["l"])
-    _, _, _, place = frame(params, unit)
+    place = frame(params, unit)
     cell = Cell("capbank_dummy", ["VSS"], source)
-    tie_band(cell, 0.0, 0.0, width, place["rail"])
-    rail = place["rail"]
-    for name, x in (("P", place["mim_p"]), ("N", place["mim_n"])):
-        cap = mim.draw(cell, x, mim_y, cw, cl, "VSS", "VSS", name=name)
-
-        # top plate onto its own bottom plate through one TopVia1 on the south strip
-        centre = snap((cap.mim[0] + cap.mim[2]) / 2)
-        via_y = snap(cap.bottom[1] + tech.TV1_C)
-        half = snap(tech.TM1_A / 2)
-        cell.box(tech.TOPVIA1, snap(centre - tech.TV1_A / 2), via_y, snap(centre + tech.TV1_A / 2), snap(via_y + tech.TV1_A))
-        cell.box(tech.TOPMETAL1, snap(centre - half), snap(via_y - tech.TV1_D), snap(centre + half), cap.top[3])
-
-        # bottom plate down to the rail, beside the TopVia1
-        x0 = snap(cap.bottom[0] + 1.0)
-        x1 = snap(x0 + 2 * TRACK)
-        y_via = snap(cap.bottom[1] + tech.VN_C1 + tech.VN_A + tech.VN_C1)
-        cell.box(tech.METAL4, x0, 0.0, x1, y_via)
-        vias(cell, tech.VIA4, x0, cap.bottom[1], x1, y_via)
-        stack(cell, x0, 0.0, x1, rail, 1, 4)
-    return cell
+    rail(cell, place.width)
+    cap_p = mim.draw(cell, place.mim_p, place.mim_y, cw, cl, "VSS", "VSS", name="P", reach="south", reach_length=REACH)
+    cap_n = mim.draw(cell, place.mim_n, place.mim_y, cw, cl, "VSS", "VSS", name="N", reach="north", reach_length=REACH)
+    cell.box(tech.METAL5, cap_p.bottom[0], cap_n.bottom[1], cap_n.bottom[2], cap_p.bottom[3])
+    cell.box(tech.TOPMETAL1, cap_p.top[0], cap_p.top[1], cap_n.top[2], cap_p.top[3])
+    # the tie sits at the inner end of the plate, clear of the DC paths' Metal4 runs near the slot's sides
+    bar = reach_bar(cap_p, "south")
+    x1 = snap(cap_p.bottom[2] - 0.2)
+    x0 = snap(x1 - 1.0)
+    cell.box(tech.METAL4, x0, 0.0, x1, bar[3])
+    vias(cell, tech.VIA4, x0, bar[1], x1, bar[3])
+    stack(cell, x0, 0.0, x1, RAIL, 1, 4)
+    top = (cap_p.top[0], cap_p.top[1], cap_n.top[2], cap_p.top[3])
+    return cell, place, top, cap_p.bottom
 
 
 # BANK
@@ -253,83 +232,134 @@ def build(params=None, source="design/capbank.toml", unit_source="design/mim.tom
     params = params if params is not None else load(source)
     unit_size = mim.load(unit_source)["unit"]
     check(params, unit_size)
-    unit = draw_unit(params, unit_size, f"{source} with [unit] of {unit_source}")
-    dummy = draw_dummy(params, unit_size, source, unit.width, unit.mim_y)
+    unit, place, gate, straps, tops = draw_unit(params, unit_size, f"{source} with [unit] of {unit_source}")
+    dummy, _, dummy_top, dummy_bottom = draw_dummy(params, unit_size, source)
+    order = params["order"]
+    rows = len(order) + 2
+    width, height = place.width, place.height
 
-    pattern = params["pattern"]
-    rows, columns = len(pattern) + 2, len(pattern[0]) + 2
-    width, height = unit.width, unit.height
     cell = Cell("capbank", PORTS, f"{source} and {unit_source} [unit]")
-    unit_cell = cell.adopt(unit.cell)
+    unit_cell = cell.adopt(unit)
     dummy_cell = cell.adopt(dummy)
 
-    # ARRAY; pattern row 0 is the top active row
-    slots, dummies = [], 0
+    # ARRAY: one column of units, bottom to top in the given order, in a ring of dummy slots
+    dummies = 0
     for row in range(rows):
-        for column in range(columns):
+        for column in range(3):
             x, y = snap(column * width), snap(row * height)
-            inner = 0 < row < rows - 1 and 0 < column < columns - 1
-            if not inner:
-                cell.place(dummy_cell, x, y)
-                dummies += 1
+            if column == 1 and 0 < row < rows - 1:
                 continue
-            bit = int(pattern[rows - 2 - row][column - 1])
-            slots.append((bit, row, column))
-    slots.sort()
+            cell.place(dummy_cell, x, y)
+            dummies += 1
     count = {bit: 0 for bit in range(BITS)}
-    for bit, row, column in slots:
-        x, y = snap(column * width), snap(row * height)
+    units = []
+    for index, digit in enumerate(order):
+        bit, row = int(digit), index + 1
+        x, y = width, snap(row * height)
         cell.place(unit_cell, x, y)
-        cell.subckt.instance(f"B{bit}_{count[bit]}", unit.cell.subckt, ["OUTP", "OUTN", f"TUNE{bit}", "VSS"])
+        nets = ["OUTP", "OUTN", f"TUNE{bit}", f"A{bit}", f"B{bit}", "VSS"]
+        cell.subckt.instance(f"B{bit}_{count[bit]}", unit.subckt, nets)
         count[bit] += 1
+        units.append((bit, row))
 
-        # gate up to its TUNE track
-        gx0 = snap(x + (unit.gate[0] + unit.gate[2]) / 2 - TRACK / 2)
-        gx1 = snap(gx0 + TRACK)
-        track = snap(y + unit.tracks[bit])
-        jumper = snap(y + unit.gate[1] + 0.1)
-        cell.box(tech.METAL2, gx0, jumper, gx1, snap(track + TRACK))
-        vias(cell, tech.VIA1, gx0, jumper, gx1, snap(y + unit.gate[3]))
-        vias(cell, tech.VIA2, gx0, track, gx1, snap(track + TRACK))
+        # gate out to its TUNE line on Metal1, up to it through Via1
+        line = snap(x + place.tune[bit])
+        gx0, gx1 = (line, snap(x + gate[0])) if bit < 2 else (snap(x + gate[2]), snap(line + TUNE_WIDTH))
+        cell.box(tech.METAL1, gx0, snap(y + gate[1]), gx1, snap(y + gate[3]))
+        vias(cell, tech.VIA1, line, snap(y + gate[1]), snap(line + TUNE_WIDTH), snap(y + gate[3]),
+             enclosure=tech.VN_C)
     for index in range(dummies):
         cell.subckt.instance(f"D{index}", dummy.subckt, ["VSS"])
-    cell.units = slots
+    cell.units = units
 
-    # TUNE TRACKS AND THEIR RISERS in the left dummy column
-    array_width, array_height = snap(columns * width), snap(rows * height)
-    risers = [snap(EDGE + bit * (TRACK + TRACK_SPACE)) for bit in range(BITS)]
+    # NODES OF A BIT, joined on Metal4 beside the switch row from one unit's sheet to the next one's
+    a_x = (snap(place.mim_p - tech.MIM_C), snap(place.mim_p - tech.MIM_C + LINK))
+    b_x = (snap(place.mim_n + float(unit_size["w"]) + tech.MIM_C - LINK), snap(place.mim_n + float(unit_size["w"]) + tech.MIM_C))
+    reach = {"A": (a_x, straps["A"][1], snap(height + place.mim_y - REACH)),
+             "B": (b_x, snap(place.mim_y + float(unit_size["l"]) + REACH), snap(height + straps["B"][0]))}
+    for (bit, row), (next_bit, next_row) in zip(units, units[1:]):
+        if bit != next_bit:
+            continue
+        for net, ((x0, x1), low, high) in reach.items():
+            y = snap(row * height)
+            cell.box(tech.METAL4, snap(width + x0), snap(y + low), snap(width + x1), snap(y + high))
+
+    # DC PATHS, one rppd chain per node of each bit, under the dummy beside the bit's first unit
+    pw, pl, segments = float(params["path_w"]), float(params["path_l"]), params["path_segments"]
+    chain_width, _ = resistor.size(pw, pl, segments)
+    firsts = {}
+    for bit, row in units:
+        firsts.setdefault(bit, row)
+    a_edge = snap(width + place.mim_p - tech.MIM_C)
+    b_edge = snap(width + place.mim_n + float(unit_size["w"]) + tech.MIM_C)
+    b_route = (snap(straps["B"][0] + 0.3), snap(straps["B"][0] + 0.8))
+    for bit, row in firsts.items():
+        y = snap(row * height)
+        lift = snap(y + RAIL + RESISTOR_LIFT)
+        # left column: the chain runs from the rail on its left end to node A on its right end
+        x_left = snap(width - 2.0 - chain_width)
+        drawn = resistor.draw(cell, x_left, lift, pw, pl, segments, "VSS", f"A{bit}", name=f"PA{bit}_")
+        node = _path_ends(cell, drawn.plus, drawn.minus, y)
+        cell.box(tech.METAL4, node[0], node[1], a_edge, node[3])
+        # right column: from node B on its left end to the rail on its right end
+        x_right = snap(2 * width + 2.0)
+        drawn = resistor.draw(cell, x_right, lift, pw, pl, segments, f"B{bit}", "VSS", name=f"PB{bit}_")
+        node = _path_ends(cell, drawn.minus, drawn.plus, y)
+        cell.box(tech.METAL4, node[0], node[1], node[2], snap(y + b_route[1]))
+        cell.box(tech.METAL4, b_edge, snap(y + b_route[0]), node[2], snap(y + b_route[1]))
+
+    # TUNE LINES at the edges of the middle column, labelled in the bottom dummy slot
+    top = snap((rows - 1) * height)
     for bit in range(BITS):
-        low = snap(height + unit.tracks[bit])
-        high = snap((rows - 2) * height + unit.tracks[bit] + TRACK)
-        for row in range(1, rows - 1):
-            y = snap(row * height + unit.tracks[bit])
-            cell.box(tech.METAL3, risers[bit], y, snap((columns - 1) * width), snap(y + TRACK))
-            vias(cell, tech.VIA3, risers[bit], y, snap(risers[bit] + TRACK), snap(y + TRACK))
-        cell.box(tech.METAL4, risers[bit], low, snap(risers[bit] + TRACK), high)
-        cell.label(f"TUNE{bit}", tech.METAL4, risers[bit], low, snap(risers[bit] + TRACK), snap(low + TRACK))
+        x0 = snap(width + place.tune[bit])
+        cell.box(tech.METAL2, x0, RAIL, snap(x0 + TUNE_WIDTH), top)
+        cell.label(f"TUNE{bit}", tech.METAL2, x0, RAIL, snap(x0 + TUNE_WIDTH), snap(RAIL + 1.0))
+
+    # SPINES: the top plates of each side joined on TopMetal1, labelled at mid-height
+    first, last = height, snap((rows - 1) * height)
+    mid = snap(len(order) // 2 * height + height)
+    for port, plate in zip(("OUTP", "OUTN"), tops):
+        x0, x1 = snap(width + plate[0]), snap(width + plate[2])
+        y0, y1 = snap(first + plate[1]), snap(last - height + plate[3])
+        cell.box(tech.TOPMETAL1, x0, y0, x1, y1)
+        cell.label(port, tech.TOPMETAL1, x0, mid, x1, snap(mid + 2.0))
+
+    # DUMMY TOP PLATES, joined on TopMetal1 down the outer columns and across the end rows, and
+    # tied to the bottom plates in the lowest row
+    top_row = snap((rows - 1) * height)
+    for column in (0, 2):
+        x = snap(column * width)
+        cell.box(tech.TOPMETAL1, snap(x + dummy_top[0]), dummy_top[1], snap(x + dummy_top[2]),
+                 snap(top_row + dummy_top[3]))
+    for y in (0.0, top_row):
+        cell.box(tech.TOPMETAL1, dummy_top[0], snap(y + dummy_top[1]), snap(2 * width + dummy_top[2]),
+                 snap(y + dummy_top[3]))
+    half = snap(tech.TM1_A / 2)
+    via_y = snap(dummy_bottom[1] + tech.TV1_C)
+    for column in range(3):
+        centre = snap(column * width + place.mim_p + float(unit_size["w"]) / 2)
+        cell.box(tech.TOPVIA1, snap(centre - tech.TV1_A / 2), via_y, snap(centre + tech.TV1_A / 2),
+                 snap(via_y + tech.TV1_A))
+        cell.box(tech.TOPMETAL1, snap(centre - half), snap(via_y - tech.TV1_D), snap(centre + half), dummy_top[3])
 
     # GUARD RING, with every rail run into its sides
     margin, ring = float(params["ring_margin"]), float(params["ring_width"])
+    array_width, array_height = snap(3 * width), snap(rows * height)
     outer = guard_ring.draw(cell, (-margin, -margin, snap(array_width + margin), snap(array_height + margin)), ring)
     for row in range(rows):
         y = snap(row * height)
         for x0, x1 in ((-margin, 0.0), (array_width, snap(array_width + margin))):
-            cell.box(tech.ACTIV, x0, y, x1, snap(y + ring))
-            cell.box(tech.METAL1, x0, y, x1, snap(y + ring))
-            cell.box(tech.PSD, x0, snap(y - tech.PSD_C1), x1, snap(y + ring + tech.PSD_C1))
+            cell.box(tech.ACTIV, x0, y, x1, snap(y + RAIL))
+            cell.box(tech.METAL1, x0, y, x1, snap(y + RAIL))
+            cell.box(tech.PSD, x0, snap(y - tech.PSD_C1), x1, snap(y + RAIL + tech.PSD_C1))
     cell.label("VSS", tech.METAL1, outer[0], outer[1], snap(outer[0] + ring), snap(outer[1] + ring))
-
-    # OUTPUT BUSES, OUTP to a bar above the ring and OUTN to one below
-    top_bar = snap(outer[3] + 1.0)
-    bottom_bar = snap(outer[1] - 1.0 - BUS)
-    first, last = width, snap((columns - 1) * width)
-    for column in range(1, columns - 1):
-        x = snap(column * width)
-        cell.box(tech.TOPMETAL1, snap(x + HALF_SPACE), height, snap(x + HALF_SPACE + BUS), top_bar)
-        cell.box(tech.TOPMETAL1, snap(x + width - HALF_SPACE - BUS), bottom_bar,
-                 snap(x + width - HALF_SPACE), snap((rows - 1) * height))
-    cell.box(tech.TOPMETAL1, snap(first + HALF_SPACE), top_bar, snap(last - HALF_SPACE), snap(top_bar + BUS))
-    cell.box(tech.TOPMETAL1, snap(first + HALF_SPACE), bottom_bar, snap(last - HALF_SPACE), snap(bottom_bar + BUS))
-    cell.label("OUTP", tech.TOPMETAL1, snap(first + HALF_SPACE), top_bar, snap(first + HALF_SPACE + BUS), snap(top_bar + BUS))
-    cell.label("OUTN", tech.TOPMETAL1, snap(first + HALF_SPACE), bottom_bar, snap(first + HALF_SPACE + BUS), snap(bottom_bar + BUS))
     return cell
+
+
+def _path_ends(cell, ground, node, y):
+    """The rail end of a DC path drops to the rail; the node end rises to Metal4, whose box is returned."""
+    cell.box(tech.METAL1, ground[0], y, ground[2], ground[3])
+    low, high = snap(y + ROUTE[0]), snap(y + ROUTE[1])
+    cell.box(tech.METAL1, node[0], node[1], node[2], high)
+    stack(cell, node[0], low, node[2], high, 1, 4)
+    return (node[0], low, node[2], high)

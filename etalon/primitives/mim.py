@@ -57,12 +57,13 @@ def _widen(low, high, least):
     return snap(centre - least / 2), snap(centre + least / 2)
 
 
-def draw(cell, x0, y0, w, l, plus, minus, name="C"):
+def draw(cell, x0, y0, w, l, plus, minus, name="C", reach="south", reach_length=BOTTOM_REACH):
     """One cap_cmim of w by l um whose MIM has its lower-left corner at (x0, y0).
 
     Draws into cell.top and adds XC<name> to the subcircuit with the top plate (plus) first.
     W runs along x and L along y. The bottom plate reaches BOTTOM_REACH below the MIM for the
-    caller's connection to minus, and MIM.c past the other three sides.
+    caller's connection to minus, and MIM.c past the other three sides; reach="north" puts that
+    strip above the MIM instead.
     """
     check_size(w, l)
     x0, y0 = snap(x0), snap(y0)
@@ -71,8 +72,12 @@ def draw(cell, x0, y0, w, l, plus, minus, name="C"):
 
     # PLATES AND DIELECTRIC
     mim = box(tech.MIM, x0, y0, x1, y1)
-    bottom = box(tech.METAL5, snap(x0 - tech.MIM_C), snap(y0 - BOTTOM_REACH),
-                 snap(x1 + tech.MIM_C), snap(y1 + tech.MIM_C))
+    if reach not in ("south", "north"):
+        raise ValueError(f"a bottom plate reaches south or north, not {reach!r}")
+    if reach_length < BOTTOM_REACH - 1e-9:
+        raise ValueError(f"a bottom plate reach of {reach_length} um is under {BOTTOM_REACH} um")
+    below, above = (reach_length, tech.MIM_C) if reach == "south" else (tech.MIM_C, reach_length)
+    bottom = box(tech.METAL5, snap(x0 - tech.MIM_C), snap(y0 - below), snap(x1 + tech.MIM_C), snap(y1 + above))
 
     # VMIM ARRAY
     columns = _via_row(x0, w)

@@ -68,14 +68,17 @@ def contact_column(cell, x0, y0, y1):
     return first, snap(first + span)
 
 
-def draw_row(cell, kind, w, l, gates, diffusions, x0=0.0, y0=0.0):
+def draw_row(cell, kind, w, l, gates, diffusions, x0=0.0, y0=0.0, strip=STRIP):
     """One row of fingers with shared diffusion.
 
     gates holds the gate net of every finger, dummies included; diffusions holds the
     net of every diffusion, one more than the fingers. Neighbouring fingers on one gate
-    net share a poly strap above the row.
+    net share a poly strap above the row. strip is the width of the Metal1 over each
+    diffusion's contacts.
     """
     check_size(w, l)
+    if not (strip >= tech.CNT_A - 1e-9) or not tech.on_grid(strip):
+        raise ValueError(f"a source/drain strip of {strip} um does not cover its {tech.CNT_A} um contacts on the grid")
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"unknown device kind {kind!r}")
     if len(diffusions) != len(gates) + 1:
@@ -109,9 +112,9 @@ def draw_row(cell, kind, w, l, gates, diffusions, x0=0.0, y0=0.0):
             snap(left + tech.CNT_C + tech.CNT_A / 2) if index == 0 else snap(right - tech.CNT_C - tech.CNT_A / 2))
         cx = snap(xc - tech.CNT_A / 2)
         low, high = contact_column(cell, cx, y0 + tech.CNT_C, top - tech.CNT_C)
-        strip = Strip(net, snap(xc - STRIP / 2), snap(low - tech.M1_C1), snap(xc + STRIP / 2), snap(high + tech.M1_C1))
-        cell.box(tech.METAL1, strip.x0, strip.y0, strip.x1, strip.y1)
-        sd.append(strip)
+        line = Strip(net, snap(xc - strip / 2), snap(low - tech.M1_C1), snap(xc + strip / 2), snap(high + tech.M1_C1))
+        cell.box(tech.METAL1, line.x0, line.y0, line.x1, line.y1)
+        sd.append(line)
 
     # GATE FINGERS AND STRAPS
     strip_top = max(strip.y1 for strip in sd)

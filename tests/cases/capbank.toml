@@ -2,34 +2,34 @@
 # Each [[refused]] changes the values of design/capbank.toml by its own keys.
 
 [[refused]]
-name = "an MSB slot given to bit 2"
-pattern = ["33233", "21012", "33223"]
-says = "bit 2 has 5 units in the pattern, not 4"
+name = "an MSB unit given to bit 2"
+order = "011333333322222"
+says = "bit 2 has 5 units in the order, not 4"
 
 [[refused]]
 name = "LSB twice"
-pattern = ["33233", "21002", "33233"]
-says = "bit 0 has 2 units in the pattern, not 1"
+order = "001333333332222"
+says = "bit 0 has 2 units in the order, not 1"
 
 [[refused]]
-name = "slot that is no bit"
-pattern = ["33233", "21412", "33233"]
-says = "every slot must be a bit from 0 to 3"
+name = "unit that is no bit"
+order = "411333333332222"
+says = "must be a string of bits from 0 to 3"
 
 [[refused]]
-name = "rows of unequal length"
-pattern = ["332333", "21012", "3323"]
-says = "the rows of the bank pattern differ in length"
+name = "a bit split in two"
+order = "011333322223333"
+says = "the units of a bit must sit next to each other"
 
 [[refused]]
-name = "pattern not a list"
-pattern = "33233"
-says = "must be a list of rows"
+name = "order not a string"
+order = ["0", "1"]
+says = "must be a string of bits"
 
 [[refused]]
-name = "no switch finger"
-switch_fingers = 0
-says = "switch finger count 0 is not a whole number of at least 1"
+name = "odd switch finger count"
+switch_fingers = 27
+says = "switch finger count 27 must be even and at least 2"
 
 [[refused]]
 name = "finger count not whole"
@@ -37,14 +37,14 @@ switch_fingers = 2.5
 says = "switch finger count 2.5"
 
 [[refused]]
-name = "switch finger under the contact width"
-switch_w = 0.295
-says = "under 0.3 um, the least that holds a source/drain contact"
+name = "switch row wider than the room beside the TUNE lines"
+switch_fingers = 30
+says = "a switch of 30 fingers .* leaves no room"
 
 [[refused]]
-name = "switch finger too short for a Via1 on its strips"
-switch_w = 0.635
-says = "switch finger 0.635 um is under 0.64 um"
+name = "switch finger too short for both straps"
+switch_w = 1.775
+says = "switch finger of 1.775 um leaves straps of"
 
 [[refused]]
 name = "switch gate under the kit's minimum"
@@ -58,8 +58,8 @@ says = "rppd width 0.495 um is under 0.5 um"
 
 [[refused]]
 name = "odd path segments"
-path_segments = 7
-says = "7 path segments: the count must be even"
+path_segments = 15
+says = "15 path segments: the count must be even"
 
 [[refused]]
 name = "ring margin under EXTB.c and pSD.c1"
@@ -68,8 +68,8 @@ says = "ring margin 0.335 um must be on the grid and at least 0.34 um"
 
 [[built]]
 name = "smallest legal values"
-switch_fingers = 1
-switch_w = 0.64
+switch_fingers = 2
+switch_w = 1.78
 switch_l = 0.13
 path_l = 0.5
 path_segments = 2
