@@ -3,7 +3,7 @@ import sys
 from functools import partial
 from pathlib import Path
 
-from etalon.primitives import guard_ring, mim, mirror, quad, resistor
+from etalon.primitives import capbank, guard_ring, mim, mirror, quad, resistor
 
 GENERATORS = {
     "quad": quad.build,
@@ -12,6 +12,7 @@ GENERATORS = {
     "mim": partial(mim.build, "unit"),
     "mim_couple": partial(mim.build, "couple"),
     "mirror": mirror.build,
+    "capbank": capbank.build,
 }
 
 
