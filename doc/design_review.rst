@@ -71,8 +71,13 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - Each bit is budgeted by its simulated on less off capacitance and its parallel loss at
        slow and fast. The effective span is sized for plus and minus 13 %, and the bank's loss
        stays above 5.6 kohm per side.
-     - A per-bit AC bench at slow and fast in the cap bank's own tests, and tune_step and
-       tune_bottom at every corner (cap bank block, then the stage).
+     - The bank's own bench on the extracted bank at every corner, with the project rows
+       capbank_span (26 % at the typical MIM, scaled by 0.9 and 1.1 at the MIM corners) and
+       capbank_loss (5.6 kohm per side). The signoff run of commit b84474d read 24.1 % at fast
+       and 5.80 kohm at slow. The stage's tune_step and tune_bottom at every corner come with
+       the stage schematic. The bank's DC paths went to one rppd chain per node of each bit,
+       because a chain on every unit's nodes costs about 37 uS each at 2.4 GHz whatever its
+       length.
    * - DR-7
      - With the load on, the loaded Q per side is about 1.2, and the peak of the tank's impedance
        sits 3 % above its zero-phase frequency, so a peak finder fails tune_bottom on a healthy

@@ -112,8 +112,8 @@ gate coupling capacitor of the stage. The tank and SRC capacitors will be drawn 
 
 | parameter | unit | mim | mim_couple |
 |---|---|---|---|
-| w, along x | um | 4.8 | 36.5 |
-| l, along y | um | 4.8 | 36.5 |
+| w, along x | um | 7.4 | 36.5 |
+| l, along y | um | 7.4 | 36.5 |
 
 | port | layer | description |
 |---|---|---|
@@ -121,8 +121,9 @@ gate coupling capacitor of the stage. The tank and SRC capacitors will be drawn 
 | MINUS | Metal5 | bottom plate, labelled on the strip below the MIM |
 
 The netlist holds one `XC1 PLUS MINUS cap_cmim w=.. l=..` in each cell. A caller places a
-capacitor with `mim.draw(cell, x0, y0, w, l, plus, minus, name)`, where (x0, y0) is the lower-left
-corner of the MIM. It returns the box of all drawn shapes, the top plate and the bottom plate.
+capacitor with `mim.draw(cell, x0, y0, w, l, plus, minus, name, reach, reach_length)`, where
+(x0, y0) is the lower-left corner of the MIM. It returns the box of all drawn shapes, the top
+plate, the bottom plate and the MIM itself.
 
 ### Drawing
 
@@ -132,7 +133,8 @@ corner of the MIM. It returns the box of all drawn shapes, the top plate and the
   top plate can pass the MIM edge by up to 0.06 um. Below 1.98 um of MIM width only one via
   fits, and the top plate is widened to 1.64 um (TM1.a) in that direction.
 - The bottom plate encloses the MIM by 0.6 um (MIM.c) on three sides and reaches 1.05 um below
-  it. This strip is meant for the caller's Via4 landing. It keeps a via 0.81 um from the MIM,
+  it, or above it with `reach="north"`, and further when the caller asks. This strip is meant
+  for the caller's Via4 landing. It keeps a via 0.81 um from the MIM,
   which is MIM.i of earlier rule revisions. Rev. 0.4 dropped that rule, but Magic's MIM rules in
   the kit still carry it.
 - The generator stops with a ValueError for a width or length under 1.14 um (MIM.a) or off the
@@ -146,30 +148,28 @@ corner, scaled by 0.9 at cap_bcs and 1.1 at cap_wcs:
 
 | cell | area term | fringe term | C at typ |
 |---|---|---|---|
-| mim | 34.56 fF | 0.77 fF | 35.33 fF |
+| mim | 82.14 fF | 1.18 fF | 83.32 fF |
 | mim_couple | 1998.4 fF | 5.84 fF | 2.004 pF |
 
 ### Results
 
 The bench `benches/mim.sp` drives each top plate with 1 V AC at 2.4 GHz with the bottom plate
-grounded and prints C = Im(Y)/w. The figures below are from `signoff run signoff/tile.toml` on
-commit ec1852c (2026-12-22), on the netlists that Magic extracted with R and C. That run took
-9.1 s of wall time and 14.5 s of CPU time, held to 2 cores by taskset.
+grounded and prints C = Im(Y)/w. The figures below are from `signoff run signoff/tile.toml` in
+`make test` on commit b84474d, on the netlists that Magic extracted with R and C.
 
 | corner | mim (fF) | mim_couple (pF) |
 |---|---|---|
-| tt | 36.38 | 2.013 |
-| slow (cap_wcs) | 39.85 | 2.213 |
-| fast (cap_bcs) | 32.92 | 1.812 |
-| sf_hot | 36.40 | 2.013 |
-| fs_cold | 36.37 | 2.012 |
+| tt | 84.94 | 2.013 |
+| slow (cap_wcs) | 93.19 | 2.213 |
+| fast (cap_bcs) | 76.71 | 1.812 |
+| sf_hot | 84.97 | 2.013 |
+| fs_cold | 84.92 | 2.012 |
 
 The project rows `mim_unit` and `mim_couple` hold each capacitance within 15 % of its hand value
-(30.03 to 40.63 fF and 1.704 to 2.305 pF). The extracted unit reads 3.0 % over its hand value at
-tt. Its 2.0 fF of wiring is 0.40 fF between the plates, 0.66 fF from the top plate to the
-substrate and 0.96 fF from the bottom plate to the substrate, and the bench sees the first two.
-At slow the unit sits 1.9 % under the upper limit, so a smaller unit will need the band
-reviewed because the wiring share grows as the plates shrink. The coupling capacitor reads 0.4 %
+(70.83 to 95.82 fF and 1.704 to 2.305 pF). The unit grew from 4.8 um to 7.4 um for the tuning
+bank's budget, and its row moved with it. The extracted unit reads 1.9 % over its hand value at
+tt, from the wiring between the plates and from the top plate to the substrate. At slow it sits
+2.7 % under the upper limit. The coupling capacitor reads 0.4 %
 high, with 23.0 fF of wiring. DRC found no violation in either cell, LVS matched both, and
 the rc extraction ran, although Magic's resistance extraction can fail on cells without a MOS.
 
@@ -266,3 +266,108 @@ project rows hold the error within 3 % at both voltages at every corner, the spr
 the headroom at 0.3 V at every corner. The unit tests read the gate sizes back from the GDS with
 gdstk, and run the committed schematic netlist at tt, where the ratio lies within 3 % of the
 drawn width ratio of 200 at both voltages.
+
+## capbank
+
+The tuning bank sets the tank's capacitance between OUTP and OUTN in 16 steps. Each unit is a
+mim unit capacitor from OUTP to a switch node A, an sg13_lv_nmos switch from A to B with its gate
+on a TUNE bit, and a second unit from B to OUTN. Bit k has 2^k units, written as repeated
+instances of the subcircuit capbank_unit. The units of a bit share their nodes A and B, and each
+node of each bit reaches VSS through one rppd chain, so an off bit does not float.
+
+| port | layer | description |
+|---|---|---|
+| OUTP, OUTN | TopMetal1 | spines over the top plates of each side, labelled at mid-height |
+| TUNE0 to TUNE3 | Metal2 | lines at the column's edges, bits 0 and 1 left, 2 and 3 right; TUNE3 is the MSB |
+| VSS | Metal1 | guard ring, slot rails, switch bulk, rppd bodies and dummies |
+
+### Parameters
+
+| parameter | value | description |
+|---|---|---|
+| order | 011333333332222 | bit of each unit, bottom to top; the units of a bit sit together |
+| switch_fingers, switch_w, switch_l | 28, 4.2 um, 0.13 um | switch of each unit, 117.6 um |
+| path_w, path_l, path_segments | 0.5 um, 5 um, 16 | rppd chain per node of a bit, 42.9 kohm |
+| unit | 7.4 by 7.4 um | [unit] of `design/mim.toml`, 83.32 fF by hand |
+
+The values live in `design/capbank.toml`. The generator stops with a ValueError for an order that
+does not hold 1, 2, 4 and 8 units or splits a bit, an odd finger count, a switch too wide for the
+room beside the TUNE lines, a finger too short for both straps, and sizes under the rules of the
+primitives that it uses.
+
+### Layout
+
+- The 15 units are one column of slots, with a ring of dummy slots around it (three columns of
+  17 rows, 36 dummies). A dummy holds the same two MIMs with every plate on VSS. Its plates are
+  joined on Metal5 and TopMetal1, and the dummies' top plates meet on TopMetal1 down the outer
+  columns and across the end rows.
+- In each unit the switch row lies under the two MIMs. A Metal2 and Metal3 strap over its lower
+  half joins the A drains, and one over its upper half the B drains, 0.8 um apart. The plate on A
+  reaches down past the A strap and the plate on B up past the B strap, each with two rows of
+  Via4 and a Metal4 sheet over its own strap alone. Every fF between A and B counts twice in the
+  off capacitance, so nothing of one node crosses the other's strap, and the drain strips are
+  0.21 um wide instead of 0.26 um.
+- Metal4 links join the nodes of the units of one bit beside the switch row. The DC paths of a
+  bit sit under the dummies beside the bit's first unit, A on the left and B on the right.
+- Every slot has a p+ rail along its bottom, tied into the guard ring at both sides.
+
+### Budget and hand estimate
+
+The tank needs 1.76 pF per side at 2.4 GHz, and a differential capacitance Cd counts 2 Cd per
+side. The span of plus and minus 13 % is 0.458 pF per side at the typical MIM, which the MIM
+corners scale by 0.9 and 1.1 (DR-6). The loss row asks for 5.6 kohm per side at the worst code.
+
+- On, a unit is two MIMs in series, 41.66 fF across the outputs. Off, each MIM stays in series
+  with its switch node's capacitance, about 0.65 fF per um of switch in a schematic probe, so a
+  unit's step is 83/(83 + 76) = 0.52 of the series value at 117.6 um.
+- At 2.4 GHz an rppd chain of 0.5 um is a distributed RC line. The conductance it hangs on its
+  node cannot fall below sqrt(w c / 2 r), about 37 uS with the model's body capacitance, whatever
+  its length. With a chain on each node of each unit, the 30 chains of an all-off bank cost more
+  than the loss row allows unless the switch nodes carry as much capacitance as the MIMs, which
+  halves the span. One chain per node of each bit, 8 in all, leaves the off loss far inside the
+  budget.
+- On, the switch's resistance in series with the MIMs sets the loss at the slow corner, about
+  4.7 ohm on each side for 117.6 um. Magic's extraction counts 9 ohm a via and 17 ohm a contact,
+  and the first drawing of this floorplan put 2.2 ohm of wiring (DC, from a bottom plate to its
+  switch's drains) in series with each MIM. The straps, sheets and Via4 rows above bring that to
+  1.35 ohm in the extracted netlist of the run below.
+
+### Results
+
+The bench `benches/capbank.sp` drives the bank with 0.5 V AC in antiphase on each output at
+2.4 GHz, with TUNE at VDD or 0 for each of the 16 codes. It prints each code's differential
+capacitance Im(Y)/w, each step over the mean step, the least step, the off capacitance (code 0),
+the span per side as a share of 1.76 pF, and the least parallel resistance per side, 1/(2 Re(Y)).
+The extracted figures are from `signoff run signoff/tile.toml` in `make test` on commit b84474d,
+and the schematic ones from `signoff sim signoff/tile.toml capbank --schematic` on the same tree.
+
+| corner | span, schematic | span, extracted | least step | off capacitance | Rp per side, schematic | Rp per side, extracted |
+|---|---|---|---|---|---|---|
+| tt | 37.1 % | 28.3 % | 0.974 LSB | 400.7 fF | 13.9 kohm | 9.00 kohm |
+| slow | 42.1 % | 32.4 % | 0.976 LSB | 426.1 fF | 8.45 kohm | 5.80 kohm |
+| fast | 31.9 % | 24.1 % | 0.973 LSB | 375.8 fF | 18.8 kohm | 12.5 kohm |
+| sf_hot | 36.7 % | 28.0 % | 0.975 LSB | 403.2 fF | 10.3 kohm | 7.14 kohm |
+| fs_cold | 37.2 % | 28.4 % | 0.974 LSB | 399.6 fF | 16.2 kohm | 10.2 kohm |
+
+The rows hold the span at 26 % at the typical MIM, 28.6 % at slow and 23.4 % at fast, every step
+at 0.5 LSB and the loss at 5.6 kohm per side. Every row passes, with 3.0 % of margin on the span
+at fast and 3.6 % on the loss at slow. Those two trade against each other through the switch's
+width: 4.0 um fingers read 24.2 % and 5.53 kohm, 4.3 um fingers 23.9 % and 6.13 kohm in the same
+flow. Extraction costs a quarter of the span, because the drain strips and straps couple A to B
+(about 20 fF a unit) and the wiring adds capacitance to the nodes.
+
+With the deliberate test bug `tests/faults/cut_unit_cap.patch`, which leaves the last MSB unit
+out of both views, the least step falls to 0.044 LSB at slow and stays under 0.051 LSB at every
+corner, so the fault entry is caught by capbank_step in the same run.
+
+### Checks
+
+- `tests/test_capbank.py` reads every unit's bit back from the GDS with gdstk (the Via1 of its
+  gate on a labelled TUNE line), and holds the units per bit, the dummies, the MIM sizes and the
+  switch fingers to the netlist. The DC paths' bodies are read back by `etalon.checks.rbody`,
+  which `make checks` also runs on the bank.
+- The same file runs the bench on the committed schematic netlist at tt and holds the first step
+  between 0.45 and 0.60 of the series hand value (0.52 expected). By hand, a unit of half the
+  area reads 0.18 and a missing series MIM about 1.
+- The bench's figures are tested on an ideal stand-in bank, with the least step early and late
+  and the worst loss at code 0 and at code 15.
