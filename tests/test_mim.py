@@ -97,3 +97,20 @@ def test_hand_value():
 def test_bench_without_a_cell_fails(tmp_path):
     with pytest.raises(deck.DeckError, match="no rawfile"):
         deck.run(bench_deck(tmp_path, ["mim"]), tmp_path, "mim_missing")
+
+
+def test_reach_north_puts_the_strip_above():
+    cell = Cell("c", ["PLUS", "MINUS"], "tests")
+    south = mim.draw(cell, 0.0, 0.0, 6.0, 6.0, "PLUS", "MINUS", name="S")
+    north = mim.draw(cell, 20.0, 0.0, 6.0, 6.0, "PLUS", "MINUS", name="N", reach="north", reach_length=1.5)
+    assert south.bottom[1] == pytest.approx(-mim.BOTTOM_REACH) and south.bottom[3] == pytest.approx(6.0 + tech.MIM_C)
+    assert north.bottom[1] == pytest.approx(-tech.MIM_C) and north.bottom[3] == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"reach": "east"}, "reaches south or north, not 'east'"),
+    ({"reach_length": 1.045}, "reach of 1.045 um is under 1.05 um"),
+])
+def test_reach_out_of_range_stops(change, message):
+    with pytest.raises(ValueError, match=message):
+        mim.draw(Cell("c", ["PLUS", "MINUS"], "tests"), 0.0, 0.0, 6.0, 6.0, "PLUS", "MINUS", **change)

@@ -124,3 +124,16 @@ def test_mim_draw_refuses_a_garbled_size():
 def test_mim_unknown_size_stops():
     with pytest.raises(ValueError, match=r"design/mim.toml has no table \[tank\]"):
         mim.build("tank")
+
+
+@pytest.mark.parametrize("strip, message", [
+    (0.155, "strip of 0.155 um does not cover its 0.16 um contacts"),
+    (0.212, "strip of 0.212 um does not cover"),
+])
+def test_strip_out_of_range_stops_the_row(strip, message):
+    with pytest.raises(ValueError, match=message):
+        mos.draw_row(Cell("row", [], "tests"), "nmos", 1.0, 0.13, ["G", "G"], ["S", "D", "S"], strip=strip)
+
+
+def test_narrow_strip_builds():
+    mos.draw_row(Cell("row", [], "tests"), "nmos", 1.0, 0.13, ["G", "G"], ["S", "D", "S"], strip=0.16)
