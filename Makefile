@@ -35,6 +35,8 @@ checks: build
 	$(PY) -m etalon.checks.centroid build/gds/quad.gds --nets G0 G90 G180 G270
 	$(PY) -m etalon.checks.ring build/gds/quad.gds
 	$(PY) -m etalon.checks.ring build/gds/guard_ring.gds
+	$(PY) -m etalon.checks.ring build/gds/rbias.gds
+	$(PY) -m etalon.checks.ring build/gds/capbank.gds
 	$(PY) -m etalon.checks.rbody build/gds/rbias.gds build/netlist/rbias.spice
 	$(PY) -m etalon.checks.rbody build/gds/mirror.gds build/netlist/mirror.spice
 	$(PY) -m etalon.checks.rbody build/gds/capbank.gds build/netlist/capbank.spice
