@@ -5,6 +5,7 @@ from pathlib import Path
 from etalon import tech
 from etalon.cell import Cell
 from etalon.primitives import guard_ring, mim, mos, resistor
+from etalon.primitives.wiring import stack, vias
 from etalon.tech import snap, snap_up
 
 BITS = 4
@@ -24,7 +25,6 @@ LINK = 1.3                       # Metal4 between the units of a bit, beside the
 # Two rows of Via4 on each bottom plate's reach: at 9 ohm a via, one row of 21 cost a quarter ohm
 REACH = snap_up(tech.MIM_I + 2 * tech.VN_A + tech.VN_B + tech.VN_C1)
 ROUTE = (1.2, 1.7)               # y of the Metal4 run from a bit's A node to its DC path, above the tie stacks
-VIA_ARRAY_PITCH = snap(tech.VN_A + tech.VN_B1)
 TIE_TO_DIFFUSION = snap(tech.PSD_C1 + tech.PSD_J + tech.GAT_C)
 RESISTOR_LIFT = snap(tech.PSD_C1 + tech.EXTB_C)                  # EXTBlock of a DC path to the rail's pSD
 
@@ -99,37 +99,6 @@ def frame(params, unit):
 
 
 # WIRING HELPERS
-
-def vias(cell, spec, x0, y0, x1, y1, size=tech.VN_A, space=tech.VN_B, enclosure=tech.VN_C1):
-    """As many vias as fit in the box with the given enclosure, centred, at the array pitch past 3 by 3."""
-    def count(length, pitch):
-        return int((length - 2 * enclosure - size + 1e-9) // pitch) + 1
-    pitch = snap(size + space)
-    columns, rows = count(x1 - x0, pitch), count(y1 - y0, pitch)
-    if columns > 3 and rows > 3 and spec != tech.TOPVIA1:
-        pitch = VIA_ARRAY_PITCH
-        columns, rows = count(x1 - x0, pitch), count(y1 - y0, pitch)
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for a via in ({x0}, {y0}) to ({x1}, {y1})")
-    first_x = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
-    first_y = snap((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = snap(first_x + column * pitch), snap(first_y + row * pitch)
-            cell.box(spec, x, y, snap(x + size), snap(y + size))
-
-
-METALS = [tech.METAL1, tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5]
-CUTS = [tech.VIA1, tech.VIA2, tech.VIA3, tech.VIA4]
-
-
-def stack(cell, x0, y0, x1, y1, low, high):
-    """Metal and vias from metal low up to metal high (1 to 5) over one box."""
-    for level in range(low, high + 1):
-        cell.box(METALS[level - 1], x0, y0, x1, y1)
-    for level in range(low, high):
-        vias(cell, CUTS[level - 1], x0, y0, x1, y1)
-
 
 def rail(cell, width):
     """p+ tie along the bottom of a slot; neighbouring slots' rails abut into one."""

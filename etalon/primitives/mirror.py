@@ -4,7 +4,7 @@ from pathlib import Path
 
 from etalon import tech
 from etalon.cell import Cell
-from etalon.primitives import guard_ring, mos, resistor
+from etalon.primitives import guard_ring, mos, resistor, wiring
 from etalon.tech import snap
 
 PORTS = ["IREF", "OUT", "VSS"]
@@ -13,7 +13,6 @@ XREF = "XREF"            # between the reference and its cascode
 XOUT = "XOUT"            # between the output and its cascode
 
 VIA_PITCH = snap(tech.VN_A + tech.VN_B)
-ARRAY_PITCH = snap(tech.VN_A + tech.VN_B1)
 TRACK_MARGIN = 0.2        # um, from the diffusion edge to a Metal2 track over it
 
 
@@ -82,41 +81,6 @@ def build(params=None, source="design/mirror.toml"):
 
 
 # DRAWING
-
-class _Drawer:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def vias(self, spec, x0, y0, x1, y1):
-        """Vias filling the box, at the array pitch where more than one fits each way."""
-        box = self.cell.box
-        size = tech.VN_A
-        columns = int((x1 - x0 + tech.VN_B + 1e-9) // VIA_PITCH)
-        rows = int((y1 - y0 + tech.VN_B + 1e-9) // VIA_PITCH)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for a via in ({x0}, {y0}, {x1}, {y1})")
-        pitch = VIA_PITCH if columns < 4 or rows < 4 else ARRAY_PITCH
-        if pitch == ARRAY_PITCH:
-            columns = int((x1 - x0 + tech.VN_B1 + 1e-9) // pitch)
-            rows = int((y1 - y0 + tech.VN_B1 + 1e-9) // pitch)
-        xs = snap(x0 + (x1 - x0 - (columns * pitch - (pitch - size))) / 2)
-        ys = snap(y0 + (y1 - y0 - (rows * pitch - (pitch - size))) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x, y = snap(xs + i * pitch), snap(ys + j * pitch)
-                box(spec, x, y, snap(x + size), snap(y + size))
-
-    def stack(self, lower, upper, x0, y0, x1, y1):
-        """Vias and landing metal from one metal to a higher one over the box."""
-        order = [tech.METAL1, tech.METAL2, tech.METAL3]
-        cuts = {tech.METAL1: tech.VIA1, tech.METAL2: tech.VIA2}
-        start, stop = order.index(lower), order.index(upper)
-        grow = tech.VN_C1
-        for metal in order[start:stop]:
-            if metal != lower:
-                self.cell.box(metal, x0, y0, x1, y1)
-            self.vias(cuts[metal], snap(x0 + grow), snap(y0 + grow), snap(x1 - grow), snap(y1 - grow))
-
 
 def _strip_vias(cell, strip, y0, y1):
     """One Via1 column on a Metal1 strip, within the strip and the track above it."""
@@ -216,7 +180,6 @@ def draw(params, layout, source):
     space, margin, ring = float(params["space"]), float(params["ring_margin"]), float(params["ring_width"])
     tie_width = float(params["tie_width"])
     cell = Cell("mirror", PORTS, source)
-    drawer = _Drawer(cell)
     reference_slots = set(layout.reference)
     units = layout.units
     centre_slot = units // 2
@@ -290,8 +253,7 @@ def draw(params, layout, source):
                     cell.box(tech.METAL2, bx0, y0, x_from, y1)
                 else:
                     cell.box(tech.METAL2, x_to, y0, bx1, y1)
-                drawer.vias(tech.VIA2, snap(bx0 + tech.VN_C1), snap(y0 + tech.VN_C1),
-                            snap(bx1 - tech.VN_C1), snap(y1 - tech.VN_C1))
+                wiring.vias(cell, tech.VIA2, bx0, y0, bx1, y1)
 
     def bar_to(net, bar):
         """Gate bar on Metal1 out to its bus on the left, stacked up to Metal3 there."""
@@ -302,12 +264,12 @@ def draw(params, layout, source):
         yc = snap((bar[1] + bar[3]) / 2)
         y0, y1 = snap(yc - height / 2), snap(yc - height / 2 + height)
         cell.box(tech.METAL1, bx0, y0, bx1, y1)
-        drawer.stack(tech.METAL1, tech.METAL3, bx0, y0, bx1, y1)
+        wiring.stack(cell, bx0, y0, bx1, y1, 1, 3)
 
     def tie_to(tie):
         """Ties join the VSS buses through a via stack at each crossing."""
         for bx0, bx1 in buses["VSS"]:
-            drawer.stack(tech.METAL1, tech.METAL3, bx0, tie[1], bx1, tie[3])
+            wiring.stack(cell, bx0, tie[1], bx1, tie[3], 1, 3)
 
     for index, placed in rows:
         y0, y1 = placed.tracks[XOUT]
@@ -355,10 +317,10 @@ def draw(params, layout, source):
     y_ref = channel.tracks[XREF]
     cell.box(tech.METAL3, snap(xc - half), low, snap(xc + half), y_ref[1])
     for strip, (y0, y1) in zip(drains, spans):
-        drawer.vias(tech.VIA2, snap(strip.x0 + tech.VN_C), snap(y0 + tech.VN_C1),
-                    snap(strip.x1 - tech.VN_C), snap(y1 - tech.VN_C1))
-    drawer.vias(tech.VIA2, snap(xc - half + tech.VN_C), snap(y_ref[0] + tech.VN_C1),
-                snap(xc + half - tech.VN_C), snap(y_ref[1] - tech.VN_C1))
+        wiring.vias(cell, tech.VIA2, snap(strip.x0 + tech.VN_C), snap(y0 + tech.VN_C1),
+                    snap(strip.x1 - tech.VN_C), snap(y1 - tech.VN_C1), enclosure=0)
+    wiring.vias(cell, tech.VIA2, snap(xc - half + tech.VN_C), snap(y_ref[0] + tech.VN_C1),
+                snap(xc + half - tech.VN_C), snap(y_ref[1] - tech.VN_C1), enclosure=0)
 
     # XOUT STRAPS AND OUT COLUMNS
     # The tail current would drop some 17 mV between OUT and the far cascodes on the row
@@ -382,7 +344,7 @@ def draw(params, layout, source):
             continue
         cell.box(tech.METAL3, a, s0, b, s1)
         for y0, y1 in xout_tracks:
-            drawer.vias(tech.VIA2, snap(a + tech.VN_C), snap(y0 + tech.VN_C1), snap(b - tech.VN_C), snap(y1 - tech.VN_C1))
+            wiring.vias(cell, tech.VIA2, snap(a + tech.VN_C), snap(y0 + tech.VN_C1), snap(b - tech.VN_C), snap(y1 - tech.VN_C1), enclosure=0)
         straps.append((a, b))
     edges = [x_lo] + [v for a, b in straps for v in (a, b)] + [x_hi]
     gaps = [(snap(edges[k] + space), snap(edges[k + 1] - space)) for k in range(0, len(edges), 2)]
@@ -392,14 +354,14 @@ def draw(params, layout, source):
     for a, b in columns_out:
         for y0, y1 in out_tracks:
             cell.box(tech.METAL3, a, y0, b, y1)
-            drawer.vias(tech.VIA2, snap(a + tech.VN_C1), snap(y0 + tech.VN_C1), snap(b - tech.VN_C1), snap(y1 - tech.VN_C1))
-            drawer.vias(tech.VIA3, snap(a + tech.VN_C1), snap(y0 + tech.VN_C1), snap(b - tech.VN_C1), snap(y1 - tech.VN_C1))
+            wiring.vias(cell, tech.VIA2, a, y0, b, y1)
+            wiring.vias(cell, tech.VIA3, a, y0, b, y1)
         cell.box(tech.METAL4, a, out_tracks[0][0], b, collector[0])
     cell.box(tech.METAL4, columns_out[0][0], collector[0], columns_out[-1][1], collector[1])
     y_top = collector[1]
 
     # BIAS RESISTOR, in the channel between the IREF bus and the reference cascode
-    _resistor(cell, drawer, params, channel, left_buses, ref_x0)
+    _resistor(cell, params, channel, left_buses, ref_x0)
 
     # BUSES
     y_bottom = snap(margin)
@@ -434,7 +396,7 @@ def draw(params, layout, source):
     return cell
 
 
-def _resistor(cell, drawer, params, channel, left_buses, ref_x0):
+def _resistor(cell, params, channel, left_buses, ref_x0):
     """The rppd from IREF to BIAS: its IREF end goes left to the bus on Metal2, its BIAS
     end rises on Metal2 to the channel's BIAS track."""
     space = float(params["space"])
@@ -455,13 +417,13 @@ def _resistor(cell, drawer, params, channel, left_buses, ref_x0):
         y0, y1 = snap(yc - height / 2), snap(yc - height / 2 + height)
         cell.box(tech.METAL1, pad[0], y0, pad[2], y1)
         cell.box(tech.METAL2, pad[0], y0, pad[2], y1)
-        drawer.vias(tech.VIA1, snap(pad[0] + tech.VN_C1), snap(y0 + tech.VN_C1), snap(pad[2] - tech.VN_C1), snap(y1 - tech.VN_C1))
+        wiring.vias(cell, tech.VIA1, pad[0], y0, pad[2], y1)
         return y0, y1
 
     y0, y1 = landing(drawn.plus)
     bx0, bx1 = left_buses["IREF"]
     cell.box(tech.METAL2, bx0, y0, drawn.plus[0], y1)
-    drawer.vias(tech.VIA2, snap(bx0 + tech.VN_C1), snap(y0 + tech.VN_C1), snap(bx1 - tech.VN_C1), snap(y1 - tech.VN_C1))
+    wiring.vias(cell, tech.VIA2, bx0, y0, bx1, y1)
 
     y0, y1 = landing(drawn.minus)
     cell.box(tech.METAL2, drawn.minus[0], y0, drawn.minus[2], bias_track[1])
