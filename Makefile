@@ -19,8 +19,9 @@ $(VENV)/installed: pyproject.toml
 
 # Layouts go to build/gds. The netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
-CELLS := quad guard_ring rbias mim mim_couple mirror capbank
-BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
+CELLS := quad guard_ring rbias mim mim_couple mim_tank mirror capbank bias
+SCHEMATICS := doubler          # netlist only until the stage is laid out
+BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 
 $(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py etalon/primitives/*.py etalon/blocks/*.py) $(wildcard design/*.toml)
 	$(PY) -m etalon.build --netlists build/netlist
@@ -37,9 +38,10 @@ checks: build
 	$(PY) -m etalon.checks.ring build/gds/guard_ring.gds
 	$(PY) -m etalon.checks.ring build/gds/rbias.gds
 	$(PY) -m etalon.checks.ring build/gds/capbank.gds
+	$(PY) -m etalon.checks.ring build/gds/bias.gds
 	$(PY) -m etalon.checks.rbody build/gds/rbias.gds build/netlist/rbias.spice
-	$(PY) -m etalon.checks.rbody build/gds/mirror.gds build/netlist/mirror.spice
 	$(PY) -m etalon.checks.rbody build/gds/capbank.gds build/netlist/capbank.spice
+	$(PY) -m etalon.checks.rbody build/gds/bias.gds build/netlist/bias.spice
 
 # Analysis plots, committed under doc/figures
 $(VENV)/plot-installed: $(VENV)/installed

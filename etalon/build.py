@@ -3,6 +3,7 @@ import sys
 from functools import partial
 from pathlib import Path
 
+from etalon.blocks import doubler
 from etalon.primitives import capbank, guard_ring, mim, mirror, quad, resistor
 
 GENERATORS = {
@@ -12,7 +13,10 @@ GENERATORS = {
     "mim": partial(mim.build, "unit"),
     "mim_couple": partial(mim.build, "couple"),
     "mirror": mirror.build,
+    "mim_tank": partial(mim.build, "tank"),
     "capbank": capbank.build,
+    "bias": doubler.build_bias,
+    "doubler": doubler.build,
 }
 
 
@@ -34,9 +38,11 @@ def main(argv=None):
         except ValueError as error:
             print(f"etalon.build: {name}: {error}", file=sys.stderr)
             return 1
-        cell.write_gds(Path(args.gds) / f"{name}.gds")
+        if cell.drawn:
+            cell.write_gds(Path(args.gds) / f"{name}.gds")
         cell.write_spice(Path(args.netlists) / f"{name}.spice")
-        print(f"{name}: {args.gds}/{name}.gds, {args.netlists}/{name}.spice")
+        views = f"{args.gds}/{name}.gds, " if cell.drawn else "netlist only, "
+        print(f"{name}: {views}{args.netlists}/{name}.spice")
     return 0
 
 

@@ -9,9 +9,10 @@ from etalon.netlist import Subckt, write
 class Cell:
     """A generated cell: its layout, its subcircuit and its ports, from one set of parameters."""
 
-    def __init__(self, name, ports, source):
+    def __init__(self, name, ports, source, drawn=True):
         self.name = name
         self.source = source
+        self.drawn = drawn      # False for a cell that has only its netlist so far
         self.layout = kdb.Layout()
         self.layout.dbu = tech.DBU
         self.top = self.layout.create_cell(name)

@@ -38,7 +38,7 @@ def netlist_mims(path, name):
 
 # GDS READ BACK
 
-@pytest.mark.parametrize("name", ["mim", "mim_couple"])
+@pytest.mark.parametrize("name", ["mim", "mim_couple", "mim_tank"])
 def test_built_mim_reads_back(built, name):
     gds, spice = built[name]
     assert gds_mims(gds) == netlist_mims(spice, name)
@@ -79,13 +79,15 @@ def bench_deck(folder, cells):
 
 
 def test_bench_matches_hand_value(tmp_path):
-    raw = deck.run(bench_deck(tmp_path, ["mim", "mim_couple"]), tmp_path, "mim_tt")
-    values = deck.read(raw, ["unit_ff", "couple_pf"])
+    raw = deck.run(bench_deck(tmp_path, ["mim", "mim_couple", "mim_tank"]), tmp_path, "mim_tt")
+    values = deck.read(raw, ["unit_ff", "couple_pf", "tank_ff"])
     sizes = mim.load()
     unit = mim.capacitance(sizes["unit"]["w"], sizes["unit"]["l"])
     couple = mim.capacitance(sizes["couple"]["w"], sizes["couple"]["l"]) / 1000
+    tank = mim.capacitance(sizes["tank"]["w"], sizes["tank"]["l"])
     assert values["unit_ff"][0] == pytest.approx(unit, rel=1e-3)
     assert values["couple_pf"][0] == pytest.approx(couple, rel=1e-3)
+    assert values["tank_ff"][0] == pytest.approx(tank, rel=1e-3)
 
 
 def test_hand_value():

@@ -92,11 +92,13 @@ def test_devices_read_back_from_gds(built):
     assert wanted[(design["w"], design["l"])] == (design["ratio"] + 1) * design["reference_fingers"] + 2 * design["rows"]
 
 
-def test_one_resistor_chain_from_iref_to_bias(built):
+def test_cascode_gates_are_the_cascode_port_and_the_reference_is_a_diode(built):
     _, spice = built["mirror"]
-    chain = [e for e in netlist.read(spice)["mirror"].elements if e.model == tech.RPPD]
-    assert len(chain) == params()["resistor_segments"]
-    assert chain[0].nets[0] == "IREF" and chain[-1].nets[1] == mirror.BIAS
+    elements = {e.name: e for e in netlist.read(spice)["mirror"].elements}
+    assert not [e for e in elements.values() if e.model != tech.NMOS_LV]
+    for name in ("XMCREF", "XMCOUT"):
+        assert elements[name].nets[1] == mirror.CASCODE
+    assert elements["XMREF"].nets[1] == "IREF" and elements["XMCREF"].nets[0] == "IREF"
 
 
 # RATIO AGAINST THE DRAWN WIDTHS
@@ -105,7 +107,9 @@ DECK = """* mirror ratio at tt against the drawn widths
 .lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .include {netlist}
-XDUT iref out 0 mirror
+.include {bias}
+XDUT iref cascode out 0 mirror
+XBIAS vdd gate cascode 0 bias
 VVDD vdd 0 1.2
 IREF vdd sense 50u
 VSENSE sense iref 0
@@ -126,7 +130,8 @@ quit
 def ratios(folder, spice):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     path = Path(folder) / "ratio.sp"
-    path.write_text(DECK.format(models=kit / "models", osdi=kit / "osdi", netlist=spice))
+    path.write_text(DECK.format(models=kit / "models", osdi=kit / "osdi", netlist=spice,
+                                bias=ROOT / "netlist" / "bias.spice"))
     return deck.read(deck.run(path, folder, "ratio"), ["ratio"])["ratio"]
 
 

@@ -75,7 +75,7 @@ def test_guard_ring_width_limit():
 
 @pytest.mark.parametrize("change, message", [
     ({"drain_track_width": 1.3}, "drain track carries 2.62 mA, over its limit of 2.6 mA"),
-    ({"drain_strip_width": 0.26}, "drain strip under the row carries 0.525 mA, over its limit of 0.52 mA"),
+    ({"drain_strip_width": 0.26, "fingers": 10}, "drain strip under the row carries 0.525 mA, over its limit of 0.52 mA"),
     ({"strap_margin": 1.1}, "source strap, Metal3 and Metal4 carries 10.5 mA, over its limit of 7.2 mA"),
     ({"device_current": 2.9}, "drain track carries 2.9 mA, over its limit of 2.8 mA"),
 ])
@@ -122,8 +122,8 @@ def test_mim_draw_refuses_a_garbled_size():
 
 
 def test_mim_unknown_size_stops():
-    with pytest.raises(ValueError, match=r"design/mim.toml has no table \[tank\]"):
-        mim.build("tank")
+    with pytest.raises(ValueError, match=r"design/mim.toml has no table \[spare\]"):
+        mim.build("spare")
 
 
 @pytest.mark.parametrize("strip, message", [

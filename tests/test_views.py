@@ -15,7 +15,7 @@ def labels(path):
     return sorted(label.text for label in top[0].labels if (label.layer, label.texttype) in TEXT_LAYERS)
 
 
-@pytest.mark.parametrize("name", ["quad", "guard_ring", "rbias", "mim", "mim_couple", "mirror", "capbank"])
+@pytest.mark.parametrize("name", ["quad", "guard_ring", "rbias", "mim", "mim_couple", "mim_tank", "mirror", "capbank", "bias"])
 def test_ports_equal_labels(built, name):
     gds, spice = built[name]
     subckt = netlist.read(spice)[name]
@@ -43,7 +43,7 @@ def test_quad_devices_read_back_from_gds(built):
         assert sizes[gate] == {(round(w / ng, 6), round(l, 6))}, gate
     assert drawn == wanted
     assert {net for net in wanted if net.startswith("G")} == {"G0", "G90", "G180", "G270"}
-    assert all(drawn[f"G{phase}"] == 10 for phase in (0, 90, 180, 270))
+    assert all(drawn[f"G{phase}"] == 20 for phase in (0, 90, 180, 270))
 
 
 def test_guard_ring_has_no_gate(built):

@@ -4,11 +4,11 @@ from pathlib import Path
 
 from etalon import tech
 from etalon.cell import Cell
-from etalon.primitives import guard_ring, mos, resistor, wiring
+from etalon.primitives import guard_ring, mos, wiring
 from etalon.tech import snap
 
-PORTS = ["IREF", "OUT", "VSS"]
-BIAS = "BIAS"            # gates of the mirror level, and the reference cascode's drain
+PORTS = ["IREF", "CASCODE", "OUT", "VSS"]
+CASCODE = "CASCODE"      # gates of the cascode level, biased from outside the mirror
 XREF = "XREF"            # between the reference and its cascode
 XOUT = "XOUT"            # between the output and its cascode
 
@@ -184,7 +184,7 @@ def draw(params, layout, source):
     units = layout.units
     centre_slot = units // 2
 
-    # Buses left of the arrays, outward: XOUT, VSS, BIAS, IREF; right: XOUT, VSS
+    # Buses left of the arrays, outward: XOUT, VSS, IREF, CASCODE; right: XOUT, VSS
     def columns(start, widths, sign):
         placed, edge = {}, start
         for net, width in widths:
@@ -200,7 +200,7 @@ def draw(params, layout, source):
     main_width = snap(2 * mos.SD_END + (2 * units + 2) * l + (2 * units + 1) * mos.SD_INNER)
     cascode_width = snap(2 * mos.SD_END + (2 * units + 2) * cl + (2 * units + 1) * mos.SD_INNER)
     right = max(main_width, cascode_width)
-    left_buses, left_edge = columns(snap(-space), [(XOUT, bus), ("VSS", bus), (BIAS, thin), ("IREF", thin)], -1)
+    left_buses, left_edge = columns(snap(-space), [(XOUT, bus), ("VSS", bus), ("IREF", thin), (CASCODE, thin)], -1)
     right_buses, right_edge = columns(snap(right + space), [(XOUT, bus), ("VSS", bus)], 1)
     inner_x0 = snap(left_edge + space - margin)
     inner_x1 = snap(right_edge - space + margin)
@@ -213,19 +213,19 @@ def draw(params, layout, source):
         def drain(slot, index=index):
             return XREF if (index, slot) in reference_slots else XOUT
         diffusions = _units(units, drain, "VSS")
-        gates = [BIAS] * (len(diffusions) - 1)
+        gates = ["IREF"] * (len(diffusions) - 1)
         placed = _row(cell, base, 0.0, tie_x0, tie_x1, params, w, l, gates, diffusions, [XOUT])
         rows.append((index, placed))
         base = snap(placed.top + ROW_TO_TIE)
 
     # REFERENCE CASCODE, alone in the channel between the two levels
     reference = len(layout.reference)
-    diffusions = _units(reference, lambda slot: BIAS, XREF)
+    diffusions = _units(reference, lambda slot: "IREF", XREF)
     count = len(diffusions) - 1
     ref_width = snap(2 * mos.SD_END + count * cl + (count - 1) * mos.SD_INNER)
     ref_x0 = snap(main_width / 2 - ref_width / 2)
-    channel = _row(cell, base, ref_x0, tie_x0, tie_x1, params, cw, cl, ["IREF"] * count,
-                   diffusions, [XREF, BIAS])
+    channel = _row(cell, base, ref_x0, tie_x0, tie_x1, params, cw, cl, [CASCODE] * count,
+                   diffusions, [XREF, "IREF"])
     base = snap(channel.top + ROW_TO_TIE)
 
     # CASCODE LEVEL; the slots of the reference hold shorted dummy units
@@ -234,7 +234,7 @@ def draw(params, layout, source):
         def drain(slot, index=index):
             return XOUT if (index, slot) in reference_slots else "OUT"
         diffusions = _units(units, drain, XOUT)
-        gates = ["IREF"] * (len(diffusions) - 1)
+        gates = [CASCODE] * (len(diffusions) - 1)
         placed = _row(cell, base, 0.0, tie_x0, tie_x1, params, cw, cl, gates, diffusions, [XOUT, "OUT"])
         cascodes.append(placed)
         base = snap(placed.top + ROW_TO_TIE)
@@ -284,7 +284,7 @@ def draw(params, layout, source):
             cell.box(tech.METAL2, placed.row.x0, y0, placed.row.x1, y1)
         track_to(XOUT, y0, y1, placed.row.x0, placed.row.x1, -1)
         track_to(XOUT, y0, y1, placed.row.x0, placed.row.x1, 1)
-        bar_to(BIAS, placed.bar)
+        bar_to("IREF", placed.bar)
         tie_to(placed.tie)
 
     for placed in cascodes:
@@ -294,17 +294,17 @@ def draw(params, layout, source):
         y0, y1 = placed.tracks[XOUT]
         track_to(XOUT, y0, y1, placed.row.x0, placed.row.x1, -1)
         track_to(XOUT, y0, y1, placed.row.x0, placed.row.x1, 1)
-        bar_to("IREF", placed.bar)
+        bar_to(CASCODE, placed.bar)
         tie_to(placed.tie)
 
     # Reference cascode: its XREF track meets the reference drains below on Metal3, its
-    # BIAS track runs to the BIAS bus, and its gate bar to the IREF bus
+    # drain track runs to the IREF bus, and its gate bar to the CASCODE bus
     y0, y1 = channel.tracks[XREF]
     cell.box(tech.METAL2, channel.row.x0, y0, channel.row.x1, y1)
-    y0, y1 = channel.tracks[BIAS]
+    y0, y1 = channel.tracks["IREF"]
     cell.box(tech.METAL2, channel.row.x0, y0, channel.row.x1, y1)
-    track_to(BIAS, y0, y1, channel.row.x0, channel.row.x1, -1)
-    bar_to("IREF", channel.bar)
+    track_to("IREF", y0, y1, channel.row.x0, channel.row.x1, -1)
+    bar_to(CASCODE, channel.bar)
     tie_to(channel.tie)
     tie_to(top_tie)
 
@@ -360,9 +360,6 @@ def draw(params, layout, source):
     cell.box(tech.METAL4, columns_out[0][0], collector[0], columns_out[-1][1], collector[1])
     y_top = collector[1]
 
-    # BIAS RESISTOR, in the channel between the IREF bus and the reference cascode
-    _resistor(cell, params, channel, left_buses, ref_x0)
-
     # BUSES
     y_bottom = snap(margin)
     for net, spans in buses.items():
@@ -374,7 +371,7 @@ def draw(params, layout, source):
     outer = guard_ring.draw(cell, inner, ring)
 
     # LABELS
-    for net in ("IREF", "VSS"):
+    for net in ("IREF", CASCODE, "VSS"):
         bx0, bx1 = left_buses[net]
         cell.label(net, tech.METAL3, bx0, y_bottom, bx1, snap(y_bottom + bus))
     middle = snap((columns_out[0][0] + columns_out[-1][1]) / 2)
@@ -384,46 +381,14 @@ def draw(params, layout, source):
     ratio = int(params["ratio"])
     fingers = int(params["reference_fingers"])
     sub = cell.subckt
-    sub.mos("REF", XREF, BIAS, "VSS", "VSS", tech.NMOS_LV, snap(fingers * w), l, ng=fingers)
-    sub.mos("OUT", XOUT, BIAS, "VSS", "VSS", tech.NMOS_LV, snap(ratio * fingers * w), l, ng=ratio * fingers)
-    sub.mos("CREF", BIAS, "IREF", XREF, "VSS", tech.NMOS_LV, snap(fingers * cw), cl, ng=fingers)
-    sub.mos("COUT", "OUT", "IREF", XOUT, "VSS", tech.NMOS_LV, snap(ratio * fingers * cw), cl, ng=ratio * fingers)
+    sub.mos("REF", XREF, "IREF", "VSS", "VSS", tech.NMOS_LV, snap(fingers * w), l, ng=fingers)
+    sub.mos("OUT", XOUT, "IREF", "VSS", "VSS", tech.NMOS_LV, snap(ratio * fingers * w), l, ng=ratio * fingers)
+    sub.mos("CREF", "IREF", CASCODE, XREF, "VSS", tech.NMOS_LV, snap(fingers * cw), cl, ng=fingers)
+    sub.mos("COUT", "OUT", CASCODE, XOUT, "VSS", tech.NMOS_LV, snap(ratio * fingers * cw), cl, ng=ratio * fingers)
     dummies = 2 * layout.rows
-    sub.mos("DUMMY", "VSS", BIAS, "VSS", "VSS", tech.NMOS_LV, snap(dummies * w), l, ng=dummies)
+    sub.mos("DUMMY", "VSS", "IREF", "VSS", "VSS", tech.NMOS_LV, snap(dummies * w), l, ng=dummies)
     cascode_dummies = 2 * layout.rows + 2 * len(layout.reference)
-    sub.mos("CDUMMY", XOUT, "IREF", XOUT, "VSS", tech.NMOS_LV, snap(cascode_dummies * cw), cl, ng=cascode_dummies)
-    sub.mos("CRDUMMY", XREF, "IREF", XREF, "VSS", tech.NMOS_LV, snap(2 * cw), cl, ng=2)
+    sub.mos("CDUMMY", XOUT, CASCODE, XOUT, "VSS", tech.NMOS_LV, snap(cascode_dummies * cw), cl, ng=cascode_dummies)
+    sub.mos("CRDUMMY", XREF, CASCODE, XREF, "VSS", tech.NMOS_LV, snap(2 * cw), cl, ng=2)
     return cell
 
-
-def _resistor(cell, params, channel, left_buses, ref_x0):
-    """The rppd from IREF to BIAS: its IREF end goes left to the bus on Metal2, its BIAS
-    end rises on Metal2 to the channel's BIAS track."""
-    space = float(params["space"])
-    w, l = float(params["resistor_w"]), float(params["resistor_l"])
-    segments = int(params["resistor_segments"])
-    x0 = snap(float(params["resistor_x"]))
-    y0 = snap(channel.tie[3] + TIE_TO_DIFFUSION)
-    drawn = resistor.draw(cell, x0, y0, w, l, segments, "IREF", BIAS, body="VSS", name="BIAS")
-    bias_track = channel.tracks[BIAS]
-    if drawn.box[2] > ref_x0 - space:
-        raise ValueError(f"the bias resistor reaches {drawn.box[2]} um, into the reference cascode at {ref_x0} um")
-    if drawn.minus[3] > bias_track[1] or drawn.plus[3] > bias_track[0] - space:
-        raise ValueError("the bias resistor is too tall for the channel beside the reference cascode")
-
-    def landing(pad):
-        height = snap(max(pad[3] - pad[1], tech.VN_A + 2 * tech.VN_C1))
-        yc = snap((pad[1] + pad[3]) / 2)
-        y0, y1 = snap(yc - height / 2), snap(yc - height / 2 + height)
-        cell.box(tech.METAL1, pad[0], y0, pad[2], y1)
-        cell.box(tech.METAL2, pad[0], y0, pad[2], y1)
-        wiring.vias(cell, tech.VIA1, pad[0], y0, pad[2], y1)
-        return y0, y1
-
-    y0, y1 = landing(drawn.plus)
-    bx0, bx1 = left_buses["IREF"]
-    cell.box(tech.METAL2, bx0, y0, drawn.plus[0], y1)
-    wiring.vias(cell, tech.VIA2, bx0, y0, bx1, y1)
-
-    y0, y1 = landing(drawn.minus)
-    cell.box(tech.METAL2, drawn.minus[0], y0, drawn.minus[2], bias_track[1])

@@ -49,7 +49,7 @@ name = "gate outside the ring"
 cell = "quad"
 island = true
 expect = "fail"
-says = "encloses all 45 gates"
+says = "encloses all 83 gates"
 
 [[case]]
 name = "no contacts in the ring"

@@ -1,0 +1,68 @@
+* Doubler tank over the 16 bank codes: differential impedance with the inductors and the load on
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+IREF vdd iref {iref}
+
+* INPUTS
+* the drive sources at rest, 50 ohm each
+RS0 in0 0 50
+RS90 in90 0 50
+RS180 in180 0 50
+RS270 in270 0 50
+
+* TANK AND LOAD
+.param rloss={2*3.141592653589793*2.4g*2.5n/12}
+LP vdd tank_p 2.5n
+RLP tank_p outp {rloss}
+LN vdd tank_n 2.5n
+RLN tank_n outn {rloss}
+RLOAD outp outn 100
+
+* 1 A into OUTP and out of OUTN, so V(OUTP) - V(OUTN) is the differential impedance
+ITEST outn outp dc 0 ac 1
+
+* CODE
+.param t0=0 t1=0 t2=0 t3=0
+VT0 tune0 0 {t0*vdd}
+VT1 tune1 0 {t1*vdd}
+VT2 tune2 0 {t2*vdd}
+VT3 tune3 0 {t3*vdd}
+
+XDUT in0 in90 in180 in270 outp outn tune0 tune1 tune2 tune3 iref vdd 0 doubler
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* 5 MHz steps from 1.8 to 3.2 GHz, 2.4 GHz on a point
+let code = 0
+while code < 16
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8)
+  alterparam t0 = $&b0
+  alterparam t1 = $&b1
+  alterparam t2 = $&b2
+  alterparam t3 = $&b3
+  reset
+  ac lin 281 1.8g 3.2g
+  let z = v(outp) - v(outn)
+
+  * keep each code's impedance in the const plot
+  set sweep = $curplot
+  set name = "$&code"
+  setplot const
+  let zr{$name} = real({$sweep}.z)
+  let zi{$name} = imag({$sweep}.z)
+  let code = code + 1
+end
+
+let frequency = real({$sweep}.frequency)
+setscale frequency
+wrdata tune.dat zr0 zi0 zr1 zi1 zr2 zi2 zr3 zi3 zr4 zi4 zr5 zi5 zr6 zi6 zr7 zi7 zr8 zi8 zr9 zi9 zr10 zi10 zr11 zi11 zr12 zi12 zr13 zi13 zr14 zi14 zr15 zi15
+.endc
+
+.end

@@ -1,0 +1,176 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from etalon import build, netlist, tech
+from etalon.blocks import doubler
+from etalon.measure import resonance, spectrum
+from etalon.primitives import quad
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT_DEVICES = {tech.NMOS_LV, tech.RPPD, tech.CMIM}
+
+
+def params(**change):
+    values = doubler.load(ROOT / "design" / "doubler.toml")
+    values.update(change)
+    return values
+
+
+# NETLIST
+
+def test_ports_and_drain_pairs(built):
+    _, spice = built["doubler"]
+    stage = netlist.read(spice)["doubler"]
+    assert stage.ports == doubler.PORTS
+    elements = {e.name: e for e in stage.elements}
+    nets = dict(zip(quad.PORTS, elements["XQUAD"].nets))
+    assert [nets[f"D{p}"] for p in quad.PHASES] == ["OUTP", "OUTN", "OUTP", "OUTN"]
+    for phase in quad.PHASES:
+        assert nets[f"G{phase}"] == f"G{phase}"
+        assert elements[f"XC{phase}"].nets == [f"G{phase}", f"IN{phase}"]
+        assert elements[f"XR{phase}"].nets[:2] == [f"G{phase}", "GATE"]
+
+
+def test_every_element_is_a_kit_device_in_one_of_our_cells(built):
+    """The stage places only our own cells, and they hold only kit devices, never m=."""
+    ours = set(build.GENERATORS)
+    _, spice = built["doubler"]
+    for element in netlist.read(spice)["doubler"].elements:
+        assert "m" not in element.params
+        assert element.model in ours, element.line()
+    for name in ours - {"doubler"}:
+        _, spice = built[name]
+        for subckt in netlist.read(spice).values():
+            for element in subckt.elements:
+                assert "m" not in element.params
+                assert element.model in KIT_DEVICES | ours | set(netlist.read(spice)), element.line()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"source_capacitors": 0}, "at least one capacitor from SRC"),
+])
+def test_stage_out_of_range_stops(change, message):
+    with pytest.raises(ValueError, match=message):
+        doubler.build(params(**change))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"top_l": 0.45}, "top_l: 0.5 x 0.45 um is under the kit's rppd minimum"),
+    ({"w": 0.45}, "0.45 x 2.0 um is under the kit's rppd minimum"),
+    ({"top_l": 4.405}, "middle_l 4.4 um is under top_l 4.405 um"),
+    ({"diode_fingers": 0}, "0 diode fingers"),
+    ({"diode_fingers": 3}, "3 diode fingers"),
+    ({"diode_l": 0.125}, "gate length 0.125 um is under the kit's minimum"),
+    ({"ring_margin": 0.335}, "ring margin 0.335 um is under 0.34 um"),
+])
+def test_bias_out_of_range_stops(change, message):
+    values = params()
+    values["bias"] = {**values["bias"], **change}
+    with pytest.raises(ValueError, match=message):
+        doubler.build_bias(values)
+
+
+# BENCHES AT TT
+
+HEADER = """* {title} at tt
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+.param iref=50u
+{cells}
+"""
+
+OSDI = ["psp103.osdi", "r3_cmc.osdi"]
+
+
+def deck(folder, bench, cells=None, title=None, control=None):
+    """A bench as signoff runs it at tt: the kit's models, the corner's values and our cells."""
+    if not shutil.which("ngspice"):
+        raise AssertionError("no ngspice on PATH")
+    cells = cells or {path.stem: path for path in sorted((ROOT / "netlist").glob("*.spice"))}
+    text = (BENCHES / f"{bench}.sp").read_text()
+    body = text.split("\n", 1)[1]
+    if control is not None:
+        body = re.sub(r"\.control.*\.endc", control, body, flags=re.S)
+    loads = "\n".join(f"pre_osdi {KIT / 'osdi' / name}" for name in OSDI)
+    body = body.replace(".control\n", f".control\n{loads}\n", 1)
+    includes = "\n".join(f".include {path}" for path in cells.values())
+    path = Path(folder) / f"{bench}.sp"
+    path.write_text(HEADER.format(title=title or bench, models=KIT / "models", cells=includes) + body)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise AssertionError(f"ngspice failed on {path}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def printed(text, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", text, flags=re.M)
+    assert match, f"no {name} in the output"
+    return float(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def drive_tt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drive")
+    output = deck(folder, "drive")
+    return output, spectrum.measure("drive", folder / "drive.dat")
+
+
+def test_first_window_rejects_the_fundamental(drive_tt):
+    """DR-2: with every phase made by a delay, the first window already holds the
+    fundamental 60 dB under the second harmonic."""
+    _, figures = drive_tt
+    assert figures["fund_rej_db"] > 60
+
+
+SENSED = """.control
+op
+let tail = i(LP) + i(LN)
+let bias = v.xdut.xbias.vsense#branch
+print tail bias
+.endc"""
+
+
+def test_supply_current_is_the_tail_and_bias_branches(tmp_path, drive_tt):
+    """idd_ma under drive against the branches of an operating point: the tail through the
+    two inductors, the bias divider through a sense source, and IREF."""
+    output, _ = drive_tt
+    idd_ma = printed(output, "idd_ma")
+
+    cells = {path.stem: path for path in sorted((ROOT / "netlist").glob("*.spice"))}
+    bias = tmp_path / "bias.spice"
+    text = cells["bias"].read_text()
+    sensed = text.replace("XRTOP VDD GATE", "VSENSE VDD VDD_SENSE 0\nXRTOP VDD_SENSE GATE")
+    assert sensed != text
+    bias.write_text(sensed)
+    cells["bias"] = bias
+    op = deck(tmp_path, "drive", cells, "operating point", control=SENSED)
+    branches_ma = 1000 * (printed(op, "tail") + printed(op, "bias") + 50e-6)
+    assert idd_ma == pytest.approx(branches_ma, rel=0.02)
+
+
+def bench_code(bench):
+    """The code that a transient bench holds on TUNE3 to TUNE0."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    code = 0
+    for bit in range(4):
+        value = re.search(rf"^VT{bit} tune{bit} 0 (\S+)", text, flags=re.M).group(1)
+        if value not in ("0", "{vdd}"):
+            raise AssertionError(f"{bench}: TUNE{bit} at {value}, not a CMOS level")
+        code += (value == "{vdd}") << bit
+    return code
+
+
+def test_drive_code_centres_the_tank_at_tt(tmp_path):
+    deck(tmp_path, "tune")
+    figures = resonance.figures(resonance.read(tmp_path / "tune.dat"))
+    assert bench_code("drive") == bench_code("ripple") == figures["centre_code"]

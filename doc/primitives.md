@@ -5,8 +5,8 @@
 The rbias cell is the gate-bias resistor of the doubler stage, about 10 kohm from the bias node to
 each quad gate behind its 2 pF coupling capacitor. It is a chain of straight rppd segments side by
 side, joined in series by Metal1 at alternate ends, inside a p+ guard ring on VSS. The same
-generator (`etalon/primitives/resistor.py`) draws the rppd of the tail mirror and of the tuning
-bank, which place their own ring around it.
+generator (`etalon/primitives/resistor.py`) draws the rppd DC paths of the tuning bank, which
+places its own ring around them.
 
 ### Parameters
 
@@ -182,14 +182,26 @@ kit's cap_typ models and hold both capacitances to the hand value within 0.1 %.
 
 The tail mirror sinks about 200 IREF (10 mA) from the quad's common source SRC, so the stage's
 average current follows the chip's bias generator and not the process. It is a cascode of
-sg13_lv_nmos whose cascode is self-biased: IREF enters at the cascode gates, and an rppd of about
-3.5 kohm drops I·R from there to BIAS, the gate of the mirror level. The reference cascode's drain
-closes the loop on BIAS. This keeps the IREF pin one gate voltage plus I·R above VSS, where a
-second diode stack would put it two gate voltages up (DR-9).
+sg13_lv_nmos. IREF enters at the drain of the reference cascode, which is also the gate of the
+mirror level, so the pin sits one gate voltage above VSS. The cascode gates are a port of their
+own, CASCODE, which the stage's bias cell holds about 0.55 V above VSS. The reference cascode
+keeps the reference's drain at the output's drain voltage, so the ratio holds down to an OUT
+voltage of about 0.3 V.
+
+An earlier version biased the cascode itself through 3.5 kohm of rppd from IREF to the mirror's
+gates. It met every row of its own bench, but in the stage it took some 50 ns to settle after the
+drive started. SRC rises by about 0.3 V when the drive starts, and the cascode's gate-drain
+capacitance (about 1.5 pF over 4800 um) couples that step into IREF, the cascode gate. The
+charge could only leave through the reference, 200 times mirrored, so the tail read 13.7 mA in
+the first 10 ns and still 12 mA over the drive bench's 40 to 60 ns window (a schematic probe at tt
+on the kit's models, not kept in the repository). With the cascode gates on the bias cell's
+divider, the same step lands on a node of a few hundred ohms and dies within about 10 ns. DR-11
+keeps the finding.
 
 | port | layer | description |
 |---|---|---|
-| IREF | Metal3 | reference current in, cascode gates; left bus |
+| IREF | Metal3 | reference current in, gates of the mirror level; left bus |
+| CASCODE | Metal3 | gates of the cascode level; left bus |
 | OUT | Metal4 | tail current in, the stage's SRC; collector above the cascodes |
 | VSS | Metal3 | sources, substrate ties and guard ring; left bus |
 
@@ -202,7 +214,6 @@ second diode stack would put it two gate voltages up (DR-9).
 | w, l | 2.4 um, 0.6 um | finger of the mirror level |
 | cascode_w, cascode_l | 6.0 um, 0.5 um | finger of the cascode level |
 | rows | 6 | rows of 67 units in each level |
-| resistor_w, resistor_l, resistor_segments | 0.5 um, 2.0 um, 3 | rppd from IREF to BIAS |
 | tail_current | 10.5 mA | the fast corner's tail, for the current check |
 
 The values live in `design/mirror.toml`. The generator stops with a ValueError for an odd or zero
@@ -226,14 +237,14 @@ the technology LEF, 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal4).
   collector above the array, where OUT is labelled. On the row tracks alone the tail current
   dropped 17 mV from OUT to the far cascodes at slow (extracted, before the collector), which
   cost 1.2 % of ratio at 0.3 V.
-- The buses of XOUT and VSS (3 um of Metal3) run on both sides, BIAS and IREF on the left.
+- The buses of XOUT and VSS (3 um of Metal3) run on both sides, IREF and CASCODE on the left.
   The cell is 151 um by 97 um inside its guard ring.
 
 ### Hand estimates
 
-- The pin sits at V(BIAS) + IREF·R. The three segments are
-  3 × (260 × 2.0 / 0.512 + 2 × 70) = 3.47 kohm by the model's sheet and head resistance, so at
-  tt the pin is 0.409 V + 0.173 V = 0.582 V. A schematic operating point at tt gave 0.583 V.
+- The pin sits at the gate voltage of the mirror level, which carries 12.5 uA per finger. An
+  operating point of the committed schematic with the bias cell gave 0.409 V at tt (0.791 V of
+  headroom) and 0.419 V at slow (0.661 V). The self-biased version put 0.173 V of I·R on top.
 - The ratio's spread is set by the reference, whose area is 9.6 um × 0.6 um = 5.76 um2. The kit's
   mismatch gives sigma(Vt) = 3.9 mV um / 2.4 um = 1.63 mV and sigma(beta) = 0.5 % um / 2.4 um =
   0.21 %. With gm/Id = 11.9 /V at tt (operating point), the current spread is

@@ -1,8 +1,10 @@
 # Quad and guard ring
 
 The quad holds the four sg13_lv_nmos of the doubler, one for each drive phase (0, 90, 180 and 270
-degrees), with their sources on one node SRC. Each device is 10 fingers of 4 um at L = 0.13 um
-(`design/quad.toml`). A p+ substrate guard ring on VSS encloses the quad. The same ring
+degrees), with their sources on one node SRC. Each device is 20 fingers of 4 um (80 um) at
+L = 0.13 um (`design/quad.toml`). The quad was first drawn at 10 fingers. With the tail current
+fixed by the mirror, the wider devices steer the tail more sharply between the phases, which
+the stage needs for output power at the slow corner (DR-10 and the stage's note). A p+ substrate guard ring on VSS encloses the quad. The same ring
 generator, with an empty box inside, is the cell `guard_ring`.
 
 ## Ports
@@ -17,17 +19,17 @@ generator, with an empty box inside, is the cell `guard_ring`.
 ## Common-centroid pattern
 
 All devices lie in one row. Each unit is two fingers around a shared drain, and neighbouring
-units share a source, which is possible because every source is SRC. A device of 10 fingers is
-therefore five units. Five is odd, so no mirrored pattern can centre four devices. We place a
-dummy unit in the centre slot and split the other 20 slots into four groups of five whose
-positions sum to zero. Of all such splits the generator takes the one whose groups have the
-closest second moments, so a quadratic gradient also falls nearly alike on the four devices.
-The row reads, left to right, with A to D for 0 to 270 degrees and `-` for the dummy unit:
+units share a source, which is possible because every source is SRC. A device of 20 fingers is
+therefore ten units, and an even number of units gives the usual mirror. The row reads, left to
+right, with A to D for 0 to 270 degrees:
 
-    ABCDDCABBD-CCAADBABDC
+    ABCDABCDABCDABCDABCDDCBADCBADCBADCBADCBA
 
-A single dummy finger on VSS ends the row at each side. An even number of units gives the usual
-ABCD...DCBA mirror. A finger count that is odd, or of one unit per device, cannot be centred and
+A single dummy finger on VSS ends the row at each side. An odd number of units cannot be
+mirrored. The generator then places a dummy unit in the centre slot and splits the ten slots
+around it into four groups of five whose positions sum to zero, taking the split whose groups
+have the closest second moments, so that a quadratic gradient also falls nearly alike on the
+four devices. The first 10-finger quad was drawn that way (`ABCDDCABBD-CCAADBABDC`). A finger count that is odd, or of one unit per device, cannot be centred and
 stops the generator, as do a finger under 0.3 um (the kit's minimum is 0.15 um, and a contact
 needs 0.3 um), L under 0.13 um, and a finger too short for the source strap's vias.
 
@@ -38,14 +40,15 @@ The tail of the stage is 200 IREF, so each device carries 2.625 mA on average at
 to Metal4 and 0.4 mA per via. A 0.26 um Metal1 strip alone would carry 0.5 mA per drain, twice
 its limit, so each drain is Metal1 and Metal2 stacked over the diffusion with Via1 along its
 length, and leaves on a 0.5 um Metal2 strip with three Via2 down onto its Metal3 track. The
-generator refuses widths that cannot carry `device_current`:
+generator refuses widths that cannot carry `device_current`. At 20 fingers each drain strip
+carries a tenth of the device's current:
 
 | conductor | current | limit |
 |---|---|---|
 | drain track, Metal3, 1.4 um | 2.625 mA | 2.8 mA |
-| drain strip over the row, Metal1 and Metal2, 0.26 um | 0.525 mA | 0.78 mA |
-| drain strip under the row, Metal2, 0.5 um | 0.525 mA | 1.0 mA |
-| Via2 onto a drain track, 3 cuts | 0.525 mA | 1.2 mA |
+| drain strip over the row, Metal1 and Metal2, 0.26 um | 0.263 mA | 0.78 mA |
+| drain strip under the row, Metal2, 0.5 um | 0.263 mA | 1.0 mA |
+| Via2 onto a drain track, 3 cuts | 0.263 mA | 1.2 mA |
 | source strap, Metal3 and Metal4, 3 um each | 10.5 mA | 12 mA |
 
 Contacts carry no limit in the technology LEF and are not checked.
