@@ -6,7 +6,8 @@ the test or run that covers each. DR-1 to DR-7 come from the first review of the
 worked each case by hand and with short schematic decks on the kit models. DR-8 and DR-9 come
 from a second review that read the plan and the specification and simulated nothing. DR-9 has
 since been shown with a probe deck on the kit's models; DR-8 needs the stage and waits for it.
-No limit of the specification was changed for any of them.
+DR-10 came from a later probe of the plan with an ideal tail. DR-11 was found when the stage's
+schematic first ran under drive. No limit of the specification was changed for any of them.
 
 Where the covering test belongs to a block that is not built yet, the row names that block, and
 the block's row in ``signoff/pending`` carries the rule until it is built.
@@ -28,8 +29,9 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - The cascode mirror sinks a tail of about 200 IREF from SRC, so the mirror and not the
        process sets the quad's average current. IREF is 50 uA within 5 % from the chip's bias
        generator, and each corner takes the end that hurts it.
-     - The drive bench at all five corners, first on the stage schematic and then on the
-       extracted stage (stage schematic block, then the stage layout).
+     - The drive bench at all five corners and over 40 samples. On the stage schematic (signoff
+       run of commit bdf4d5b) the worst output power is -0.56 dBm at slow and the worst supply
+       current 10.87 mA at fast. The extracted stage comes with the stage layout.
    * - DR-2
      - Sources with a phase argument start the 90 and 270 degree coupling capacitors 0.57 V
        off their steady charge, and they settle with 10 kohm and 2 pF. A healthy stage then
@@ -37,23 +39,28 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - serious
      - Each phase is a delay of phase/360 of the period, and figures are taken over whole
        periods after a stated settling time.
-     - A unit test that runs the schematic drive deck and holds rejection above 60 dB in the
-       first window (stage schematic block).
+     - ``tests/test_doubler.py`` runs the drive bench on the stage schematic at tt and holds
+       rejection above 60 dB in its first window (40 to 60 ns); the signoff run of commit
+       bdf4d5b read 98.0 dB there.
    * - DR-3
      - The drains alone give about 43 fF per side, so the tank sits near 7.7 GHz at code 0 and
        3.8 GHz at code 15, and tune_bottom fails by 1.4 GHz at every corner.
      - serious
      - A fixed differential cap_cmim of about 0.7 pF carries most of the tank capacitance, and
        the bank is sized on top of the measured rest.
-     - The tune bench on the stage schematic at tt, slow and fast (stage schematic block).
+     - The tune bench on the stage schematic at all five corners. The bank's off capacitance
+       turned out larger than planned, so the fixed capacitor is 331 fF, not 0.7 pF. The signoff
+       run of commit bdf4d5b read code 0 at 2.588 GHz at slow and code 15 at 2.310 GHz at fast.
    * - DR-4
      - The first CI budget came to 352 core-minutes, about 176 minutes on two cores.
      - serious
      - The budget is kept in core-minutes, under 100 in all, transients use a 5 ps maximum
        step, and settling is fixed at the source (DR-2), not by longer runs.
-     - The timed whole run of signoff written into the quad's note at each block and held
-       against the budget table of the architecture (this block: see the note on the quad
-       and the guard ring).
+     - The timed whole run of signoff written into the notes at each block and held against the
+       budget table of the architecture. For the stage schematic, ``doc/doubler.md`` gives the
+       time of each bench: the three stage benches took 30 core-minutes on the schematic, and
+       60 ns of the schematic already takes 13.4 s, over the 12 s that the budget assumed for
+       the extracted stage.
    * - DR-5
      - Halving the 0 degree device from 10 to 5 fingers cannot be drawn in the common-centroid
        pattern, so the half_width fault would end in a generator error or an LVS short.
@@ -85,8 +92,10 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - moderate
      - Resonance is the zero-phase frequency of the differential tank impedance, and capacitance
        is Im(Y)/w. The drive bench's code is chosen by the same definition.
-     - A unit test of the resonance finder on an RLC with a known zero-phase frequency, with the
-       load on (stage schematic block, with the tune bench).
+     - ``tests/test_resonance.py`` runs the finder on a parallel RLC deck with the load on,
+       against the closed-form zero-phase frequency, and on a lossy one whose peak of the
+       impedance lies 8 to 11 % away from its zero phase. The drive bench's code (8) is the
+       tune bench's nearest code at tt, which ``tests/test_doubler.py`` checks.
    * - DR-8
      - The crossings run each block's shortest bench, which for the stage is the small-signal
        tune bench. A tail mirror starved of headroom at ss, -40 C, 1.08 V and 47.5 uA would miss
@@ -107,13 +116,42 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        4 kohm of rppd between the gates leaves 0.471 V and 0.437 V in the same runs.
      - serious
      - IREF gets a maximum pin voltage of VDD - 0.3 V, which the bias generator must be held
-       to. The mirror's cascode is self-biased through an rppd between the two gates. The
-       mirror's own bench and the drive bench print the headroom VDD - V(IREF), and a project
-       row of each fails it under 0.3 V at every corner and crossing.
-     - The project row ``mirror_iref_headroom`` on the extracted mirror, at least 0.475 V at
-       every corner in the signoff run of commit 8f81b2e (worst at slow), and the stage's
-       iref_headroom row (stage schematic block). ``unbuilt:bench:drive`` carries the rule until
-       the drive bench is built.
+       to. The mirror's cascode was first self-biased through an rppd between the two gates;
+       since DR-11 its gates hang on the stage's bias divider, and the pin sits one gate voltage
+       up. The mirror's own bench and the drive bench print the headroom VDD - V(IREF), and a
+       project row of each fails it under 0.3 V at every corner.
+     - The project rows ``mirror_iref_headroom`` (extracted mirror and bias cell) and
+       ``iref_headroom`` (drive bench, stage schematic), at least 0.656 V and 0.661 V at every
+       corner in the signoff run of commit bdf4d5b, worst at slow. The crossings come with
+       ``unbuilt:study:crossings``.
+
+   * - DR-10
+     - The drive bench keeps the code that centres the tank at tt, so at slow the MIM corner
+       moves the tank 5 % low. With a 40 um quad, an ideal 9.5 mA tail and that detuning, a
+       probe gave -2.5 dBm at slow, 0.5 dB from the row before the real mirror, the bank's loss,
+       extraction and mismatch.
+     - moderate
+     - The quad grows to 80 um (20 fingers of 4 um). With the tail fixed, wider devices steer
+       the current more sharply between the phases.
+     - The drive bench at slow on the stage schematic: -0.56 dBm with the real mirror, the bank
+       and the fixed code (signoff run of commit bdf4d5b). The extracted stage comes with the
+       stage layout.
+   * - DR-11
+     - The self-biased cascode mirror met its own DC bench, but in the stage it took about
+       50 ns to settle after the drive started. SRC steps up by about 0.3 V, the cascode's
+       gate-drain capacitance carries the step into its gate at IREF, and that charge leaves
+       only through the reference, mirrored 200 times. A schematic probe at tt (not kept in the
+       repository) read 13.7 mA of tail over the first 10 ns and 12.0 mA over the drive bench's
+       40 to 60 ns window.
+     - serious
+     - The cascode gates become the mirror's port CASCODE, held by the stage's bias cell, an
+       rppd divider from VDD on a diode of the quad's finger. The step now lands on a node of a
+       few hundred ohms. The IREF pin drops to one gate voltage, which also widens DR-9's
+       headroom.
+     - A probe of the committed stage at tt and slow read the supply current over 40 to 60 ns
+       within 0.1 % of its value over 140 to 160 ns (``doc/doubler.md``). The ripple bench
+       settles 40 ns, not 20 ns, because the spur still read 1.1 dB high after 20 ns. No bench
+       of the mirror's own checks its settling.
 
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the

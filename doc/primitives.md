@@ -259,24 +259,29 @@ the technology LEF, 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal4).
 
 ### Results
 
-The bench `benches/mirror.sp` feeds IREF from VDD at the corner's value, holds OUT at 0.3 V and
-then at 1.0 V, and prints the ratio of the tail current to 200 IREF and VDD - V(IREF). The
-figures are from `signoff run signoff/tile.toml` on commit 8f81b2e, on the netlist that Magic
-extracted with R and C (1641 devices, 12727 resistors, 2305 fF of wiring).
+The bench `benches/mirror.sp` feeds IREF from VDD at the corner's value, takes CASCODE from the
+stage's bias cell, holds OUT at 0.3 V and then at 1.0 V, and prints the ratio of the tail current
+to 200 IREF, VDD - V(IREF) and the cascode voltage. The figures are from
+`signoff run signoff/tile.toml` on commit bdf4d5b, on the netlists that Magic extracted with R
+and C from the mirror (1638 devices, 12705 resistors) and from the bias cell.
 
 | corner | ratio error at 0.3 V | ratio error at 1.0 V | VDD - V(IREF) |
 |---|---|---|---|
-| tt | -0.87 % | +1.50 % | 0.610 V |
-| slow | -1.85 % | +1.75 % | 0.475 V |
-| fast | -0.50 % | +1.41 % | 0.758 V |
-| sf_hot | -1.53 % | +1.95 % | 0.515 V |
-| fs_cold | -0.66 % | +1.34 % | 0.718 V |
+| tt | -0.86 % | +1.51 % | 0.786 V |
+| slow | -1.53 % | +1.97 % | 0.656 V |
+| fast | -0.69 % | +1.41 % | 0.929 V |
+| sf_hot | -1.42 % | +2.03 % | 0.683 V |
+| fs_cold | -0.71 % | +1.34 % | 0.904 V |
 
-Over 40 mismatch samples at tt the ratio's sigma over mean is 1.87 % at 0.3 V and at 1.0 V. The
-project rows hold the error within 3 % at both voltages at every corner, the spread at 2.5 %, and
+Over 40 mismatch samples at tt the ratio's sigma over mean is 2.03 % at 0.3 V and 2.02 % at
+1.0 V, against 1.87 % for the self-biased version (commit 8f81b2e) and 2 % by the hand
+estimate above. The cause of the difference was not looked into. The project rows hold the error within 3 % at both voltages at every corner, the spread at 2.5 %, and
 the headroom at 0.3 V at every corner. The unit tests read the gate sizes back from the GDS with
-gdstk, and run the committed schematic netlist at tt, where the ratio lies within 3 % of the
-drawn width ratio of 200 at both voltages.
+gdstk, and run the committed schematic netlist with the bias cell at tt, where the ratio lies
+within 3 % of the drawn width ratio of 200 at both voltages.
+
+The bench is DC only. The mirror's settling after a step on OUT, which DR-11 is about, is seen
+only in the stage's drive bench.
 
 ## capbank
 
