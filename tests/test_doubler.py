@@ -4,9 +4,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from etalon import build, netlist, tech
+from etalon.checks.gdsnets import PRECISION, read_top
 from etalon.blocks import doubler
 from etalon.measure import resonance, spectrum
 from etalon.primitives import quad
@@ -77,6 +79,23 @@ def test_bias_out_of_range_stops(change, message):
         doubler.build_bias(values)
 
 
+def test_bias_devices_read_back_from_gds(built):
+    """Diode fingers from Activ under GatPoly, read with gdstk, against the netlist."""
+    gds, spice = built["bias"]
+    top = read_top(gds)
+    activ = [p for p in top.polygons if (p.layer, p.datatype) == tech.ACTIV]
+    poly = [p for p in top.polygons if (p.layer, p.datatype) == tech.GATPOLY]
+    gates = []
+    for gate in gdstk.boolean(activ, poly, "and", precision=PRECISION):
+        (x0, y0), (x1, y1) = gate.bounding_box()
+        gates.append((round(y1 - y0, 4), round(x1 - x0, 4)))
+    diode = next(e for e in netlist.read(spice)["bias"].elements if e.model == tech.NMOS_LV)
+    ng = int(diode.params["ng"])
+    w = netlist.spice_number(diode.params["w"]) * 1e6 / ng
+    l = netlist.spice_number(diode.params["l"]) * 1e6
+    assert sorted(gates) == [(round(w, 4), round(l, 4))] * ng
+
+
 # BENCHES AT TT
 
 HEADER = """* {title} at tt
@@ -136,7 +155,8 @@ SENSED = """.control
 op
 let tail = i(LP) + i(LN)
 let bias = v.xdut.xbias.vsense#branch
-print tail bias
+let pin = v(iref)
+print tail bias pin
 .endc"""
 
 
@@ -149,13 +169,16 @@ def test_supply_current_is_the_tail_and_bias_branches(tmp_path, drive_tt):
     cells = {path.stem: path for path in sorted((ROOT / "netlist").glob("*.spice"))}
     bias = tmp_path / "bias.spice"
     text = cells["bias"].read_text()
-    sensed = text.replace("XRTOP VDD GATE", "VSENSE VDD VDD_SENSE 0\nXRTOP VDD_SENSE GATE")
+    sensed = re.sub(r"^(XRTOP\S*) VDD GATE", r"VSENSE VDD VDD_SENSE 0\n\1 VDD_SENSE GATE", text, flags=re.M)
     assert sensed != text
     bias.write_text(sensed)
     cells["bias"] = bias
     op = deck(tmp_path, "drive", cells, "operating point", control=SENSED)
     branches_ma = 1000 * (printed(op, "tail") + printed(op, "bias") + 50e-6)
     assert idd_ma == pytest.approx(branches_ma, rel=0.02)
+
+    # the IREF pin is a gate voltage of the mirror, so the drive barely moves it
+    assert printed(output, "iref_headroom_v") == pytest.approx(1.2 - printed(op, "pin"), abs=0.01)
 
 
 def bench_code(bench):
