@@ -30,7 +30,7 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        process sets the quad's average current. IREF is 50 uA within 5 % from the chip's bias
        generator, and each corner takes the end that hurts it.
      - The drive bench at all five corners and over 40 samples. On the stage schematic (signoff
-       run of commit bdf4d5b) the worst output power is -0.56 dBm at slow and the worst supply
+       run of commit 707f289) the worst output power is -0.56 dBm at slow and the worst supply
        current 10.87 mA at fast. The extracted stage comes with the stage layout.
    * - DR-2
      - Sources with a phase argument start the 90 and 270 degree coupling capacitors 0.57 V
@@ -41,7 +41,7 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        periods after a stated settling time.
      - ``tests/test_doubler.py`` runs the drive bench on the stage schematic at tt and holds
        rejection above 60 dB in its first window (40 to 60 ns); the signoff run of commit
-       bdf4d5b read 98.0 dB there.
+       707f289 read 98.0 dB there.
    * - DR-3
      - The drains alone give about 43 fF per side, so the tank sits near 7.7 GHz at code 0 and
        3.8 GHz at code 15, and tune_bottom fails by 1.4 GHz at every corner.
@@ -50,17 +50,17 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        the bank is sized on top of the measured rest.
      - The tune bench on the stage schematic at all five corners. The bank's off capacitance
        turned out larger than planned, so the fixed capacitor is 331 fF, not 0.7 pF. The signoff
-       run of commit bdf4d5b read code 0 at 2.588 GHz at slow and code 15 at 2.310 GHz at fast.
+       run of commit 707f289 read code 0 at 2.588 GHz at slow and code 15 at 2.310 GHz at fast.
    * - DR-4
      - The first CI budget came to 352 core-minutes, about 176 minutes on two cores.
      - serious
      - The budget is kept in core-minutes, under 100 in all, transients use a 5 ps maximum
        step, and settling is fixed at the source (DR-2), not by longer runs.
      - The timed whole run of signoff written into the notes at each block and held against the
-       budget table of the architecture. For the stage schematic, ``doc/doubler.md`` gives the
-       time of each bench: the three stage benches took 30 core-minutes on the schematic, and
-       60 ns of the schematic already takes 13.4 s, over the 12 s that the budget assumed for
-       the extracted stage.
+       budget table of the architecture. For the stage schematic, the note Doubler stage (Run time) gives the
+       time of each bench: the three stage benches took 31.5 core-minutes on the schematic, and
+       60 ns of the schematic already takes 14.2 s, over the 12 s that the budget assumed for
+       the extracted stage. The whole make test took 70 core-minutes on 8 cores.
    * - DR-5
      - Halving the 0 degree device from 10 to 5 fingers cannot be drawn in the common-centroid
        pattern, so the half_width fault would end in a generator error or an LVS short.
@@ -122,7 +122,7 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        project row of each fails it under 0.3 V at every corner.
      - The project rows ``mirror_iref_headroom`` (extracted mirror and bias cell) and
        ``iref_headroom`` (drive bench, stage schematic), at least 0.656 V and 0.661 V at every
-       corner in the signoff run of commit bdf4d5b, worst at slow. The crossings come with
+       corner in the signoff run of commit 707f289, worst at slow. The crossings come with
        ``unbuilt:study:crossings``.
 
    * - DR-10
@@ -134,7 +134,7 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - The quad grows to 80 um (20 fingers of 4 um). With the tail fixed, wider devices steer
        the current more sharply between the phases.
      - The drive bench at slow on the stage schematic: -0.56 dBm with the real mirror, the bank
-       and the fixed code (signoff run of commit bdf4d5b). The extracted stage comes with the
+       and the fixed code (signoff run of commit 707f289). The extracted stage comes with the
        stage layout.
    * - DR-11
      - The self-biased cascode mirror met its own DC bench, but in the stage it took about
@@ -149,7 +149,7 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        few hundred ohms. The IREF pin drops to one gate voltage, which also widens DR-9's
        headroom.
      - A probe of the committed stage at tt and slow read the supply current over 40 to 60 ns
-       within 0.1 % of its value over 140 to 160 ns (``doc/doubler.md``). The ripple bench
+       within 0.1 % of its value over 140 to 160 ns (note Doubler stage, Bias). The ripple bench
        settles 40 ns, not 20 ns, because the spur still read 1.1 dB high after 20 ns. No bench
        of the mirror's own checks its settling.
 

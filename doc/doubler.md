@@ -119,7 +119,8 @@ the tune bench at tt and fails if the benches' code is not the nearest one.
 
 ## Results
 
-From `signoff run signoff/tile.toml` on commit bdf4d5b, on the stage's schematic (the cells'
+From `make test` on commit 707f289 (its `signoff run signoff/tile.toml`, last line SIGNOFF
+OPEN), on the stage's schematic (the cells'
 netlists under `netlist/`). The benches are `benches/drive.sp` (40 ns to settle, then 24
 periods of 1.2 GHz), `benches/ripple.sp` (40 ns, then one 10 MHz period) and `benches/tune.sp`,
 with `etalon.measure.spectrum` taking the tones.
@@ -160,14 +161,15 @@ inductors, the divider through a sense source, and IREF) within 2 %.
 
 ## Run time
 
-Per run, on the schematic, from the run folders of the same signoff run: drive 13.4 s on
-average (10.4 to 22.3 s), ripple 23.7 s (140 ns), tune 2.9 s. With five corners and 40 samples
-the three benches took 30 core-minutes. The whole run took 9 min 0 s of wall time and
-61.6 core-minutes on 8 cores, inside the architecture's 100 core-minutes.
+Per run, on the schematic, from the run folders of the same signoff run: drive 14.2 s on
+average (10.7 to 23.1 s), ripple 24.7 s (140 ns), tune 3.1 s. With five corners and 40 samples
+the three benches took 31.5 core-minutes, and the mirror's extracted bench, which now carries the
+bias cell, another 33.7. The whole `make test` took 10 min 21 s of wall time and 70 core-minutes
+on 8 cores, inside the architecture's 100 core-minutes.
 
 The architecture's budget gives drive and ripple 45 core-minutes on the extracted stage and
-assumed 12 s of ngspice time for 60 ns of it. The schematic alone already takes 13.4 s for
+assumed 12 s of ngspice time for 60 ns of it. The schematic alone already takes 14.2 s for
 60 ns, and the ripple bench runs 140 ns instead of 120 ns, because after 20 ns of settling the
-spur read 1.1 dB better than over later windows (57.6 dBc against 56.0 to 56.9 dBc at tt). The
-extracted stage will be slower, so the budget will have to be met by the extraction's size (the
-mirror alone extracts to 1641 devices and 12.7k resistors) and is the main risk of the layout.
+spur read 1.1 dB better than over later windows (57.6 dBc against 56.0 to 56.9 dBc at tt, probes
+of the schematic not kept in the repository). The extracted stage will be slower, so the budget
+is the main risk of the stage layout, together with the mirror's bench.

@@ -262,7 +262,7 @@ the technology LEF, 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal4).
 The bench `benches/mirror.sp` feeds IREF from VDD at the corner's value, takes CASCODE from the
 stage's bias cell, holds OUT at 0.3 V and then at 1.0 V, and prints the ratio of the tail current
 to 200 IREF, VDD - V(IREF) and the cascode voltage. The figures are from
-`signoff run signoff/tile.toml` on commit bdf4d5b, on the netlists that Magic extracted with R
+`signoff run signoff/tile.toml` on commit 707f289, on the netlists that Magic extracted with R
 and C from the mirror (1638 devices, 12705 resistors) and from the bias cell.
 
 | corner | ratio error at 0.3 V | ratio error at 1.0 V | VDD - V(IREF) |
