@@ -64,8 +64,8 @@ def test_stage_out_of_range_stops(change, message):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"top_l": 0.45}, "top_l: 0.5 x 0.45 um is under the kit's rppd minimum"),
-    ({"w": 0.45}, "0.45 x 2.0 um is under the kit's rppd minimum"),
+    ({"top_l": 0.495}, r"rppd length 0.495 um is under 0.5 um \(rule Rppd.e\)"),
+    ({"w": 0.495}, r"rppd width 0.495 um is under 0.5 um \(rule Rppd.a\)"),
     ({"top_l": 4.405}, "middle_l 4.4 um is under top_l 4.405 um"),
     ({"diode_fingers": 0}, "0 diode fingers"),
     ({"diode_fingers": 3}, "3 diode fingers"),

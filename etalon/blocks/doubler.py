@@ -30,9 +30,8 @@ def build_bias(params=None, source="design/doubler.toml"):
     params = (params if params is not None else load(source))["bias"]
     w = float(params["w"])
     top_l, middle_l = float(params["top_l"]), float(params["middle_l"])
-    for name, length in (("top_l", top_l), ("middle_l", middle_l)):
-        if w < tech.RPPD_A or length < tech.RPPD_E:
-            raise ValueError(f"bias resistor {name}: {w} x {length} um is under the kit's rppd minimum")
+    for length in (top_l, middle_l):
+        resistor.check_size(w, length, 1)
     if middle_l < top_l:
         raise ValueError(f"middle_l {middle_l} um is under top_l {top_l} um; the upper heads are drawn level")
     fingers = int(params["diode_fingers"])
