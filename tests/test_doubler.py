@@ -4,14 +4,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import gdstk
 import pytest
 
 from etalon import build, netlist, tech
-from etalon.checks.gdsnets import PRECISION, read_top
 from etalon.blocks import doubler
 from etalon.measure import resonance, spectrum
 from etalon.primitives import quad
+from readback import gate_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -82,18 +81,11 @@ def test_bias_out_of_range_stops(change, message):
 def test_bias_devices_read_back_from_gds(built):
     """Diode fingers from Activ under GatPoly, read with gdstk, against the netlist."""
     gds, spice = built["bias"]
-    top = read_top(gds)
-    activ = [p for p in top.polygons if (p.layer, p.datatype) == tech.ACTIV]
-    poly = [p for p in top.polygons if (p.layer, p.datatype) == tech.GATPOLY]
-    gates = []
-    for gate in gdstk.boolean(activ, poly, "and", precision=PRECISION):
-        (x0, y0), (x1, y1) = gate.bounding_box()
-        gates.append((round(y1 - y0, 4), round(x1 - x0, 4)))
     diode = next(e for e in netlist.read(spice)["bias"].elements if e.model == tech.NMOS_LV)
     ng = int(diode.params["ng"])
     w = netlist.spice_number(diode.params["w"]) * 1e6 / ng
     l = netlist.spice_number(diode.params["l"]) * 1e6
-    assert sorted(gates) == [(round(w, 4), round(l, 4))] * ng
+    assert gate_sizes(gds) == {(round(w, 4), round(l, 4)): ng}
 
 
 # BENCHES AT TT

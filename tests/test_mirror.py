@@ -2,13 +2,12 @@ import os
 from collections import Counter
 from pathlib import Path
 
-import gdstk
 import pytest
 
 from etalon import netlist, tech
 from etalon.analysis import deck
-from etalon.checks.gdsnets import PRECISION, read_top
 from etalon.primitives import mirror
+from readback import gate_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -64,18 +63,6 @@ def test_device_out_of_range_stops(change, message):
 
 
 # VIEWS
-
-def gate_sizes(gds):
-    """Count of gates by (w, l) in um, read with gdstk from Activ under GatPoly."""
-    top = read_top(gds)
-    activ = [p for p in top.polygons if (p.layer, p.datatype) == tech.ACTIV]
-    poly = [p for p in top.polygons if (p.layer, p.datatype) == tech.GATPOLY]
-    found = Counter()
-    for gate in gdstk.boolean(activ, poly, "and", precision=PRECISION):
-        (x0, y0), (x1, y1) = gate.bounding_box()
-        found[(round(y1 - y0, 4), round(x1 - x0, 4))] += 1     # fingers run along y
-    return found
-
 
 def test_devices_read_back_from_gds(built):
     gds, spice = built["mirror"]

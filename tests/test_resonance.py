@@ -1,13 +1,12 @@
 import math
-import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from etalon.measure import resonance
+from readback import measure, printed
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "rlc.sp"
@@ -159,23 +158,10 @@ def test_no_crossing_names_the_code(tmp_path):
 
 # COMMAND LINE
 
-def cli(path):
-    # -S leaves out site-packages, as the module runs under a bare python3
-    return subprocess.run([sys.executable, "-S", "-m", "etalon.measure.resonance", str(path)],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(re.fullmatch(r"\w+ = -?\d+(\.\d+)?", line) for line in lines), lines
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-
-
 def test_cli_fails_on_a_bad_table(tmp_path):
     bad = tune_table(tmp_path / "tune.txt", bank(NOMINAL), leave_out=["zr3"])
     for path in (bad, tmp_path / "none.txt"):
-        result = cli(path)
+        result = measure("resonance", path)
         assert result.returncode != 0
         assert result.stdout == ""
         assert len(result.stderr.splitlines()) == 1
@@ -200,7 +186,7 @@ def tables(tmp_path_factory):
 
 
 def test_deck_zero_phase_and_steps(tables):
-    result = printed(cli(tables["nominal"]))
+    result = printed(measure("resonance", tables["nominal"]))
     capacitances = bank(NOMINAL)
     assert result["f_top_ghz"] * 1e9 == pytest.approx(zero_phase(capacitances[0], NOMINAL), rel=1e-3)
     assert result["f_bottom_ghz"] * 1e9 == pytest.approx(zero_phase(capacitances[15], NOMINAL), rel=1e-3)

@@ -1,14 +1,13 @@
 import cmath
 import math
-import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from etalon.measure import spectrum
+from readback import measure, printed
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -161,21 +160,8 @@ def test_unlinearized_time_fails(tmp_path):
 
 # COMMAND LINE
 
-def cli(*args):
-    # -S leaves out site-packages, as the module runs under a bare python3
-    return subprocess.run([sys.executable, "-S", "-m", "etalon.measure.spectrum", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(re.fullmatch(r"\w+ = -?\d+(\.\d+)?", line) for line in lines), lines
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-
-
 def test_cli_prints_figures(tmp_path):
-    figures = printed(cli("drive", drive_table(tmp_path / "drive.txt")))
+    figures = printed(measure("spectrum", "drive", drive_table(tmp_path / "drive.txt")))
     assert list(figures) == ["fund_rej_db", "pout_dbm", "drain_eff_pct"]
     assert figures["pout_dbm"] == pytest.approx(POUT_DBM, abs=1e-5)
 
@@ -185,7 +171,7 @@ def test_cli_fails_on_a_bad_table(tmp_path, kind):
     path = tmp_path / "bad.txt"
     path.write_text("time vd\n1e-9 0.1\n2e-9 garbled\n")
     for table in (path, tmp_path / "none.txt"):
-        result = cli(kind, table)
+        result = measure("spectrum", kind, table)
         assert result.returncode != 0
         assert result.stdout == ""
         assert len(result.stderr.splitlines()) == 1
@@ -196,7 +182,7 @@ def test_cli_fails_on_a_bad_table(tmp_path, kind):
 def run_tones(folder):
     assert NGSPICE, "no ngspice on PATH"
     subprocess.run([NGSPICE, "-b", "tones.sp"], cwd=folder, check=True, capture_output=True)
-    return {kind: printed(cli(kind, folder / f"{kind}.txt")) for kind in ("drive", "ripple")}
+    return {kind: printed(measure("spectrum", kind, folder / f"{kind}.txt")) for kind in ("drive", "ripple")}
 
 
 def copied_deck(folder, patch=None):
