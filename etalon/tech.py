@@ -93,6 +93,7 @@ MN_B = 0.21                     # min space
 MN_C1 = 0.05                    # min endcap enclosure of the via below
 MN_D = 0.144                    # min area, um2
 MN_E = 0.24                     # min space beside a line wider than 0.39 um over 1 um of run
+MN_F = 0.60                     # min space beside a line wider than 5 um over 10 um of run
 
 # VIA1, Section 5.19
 V1_A = 0.19                     # width, min and max

@@ -7,6 +7,7 @@ import pytest
 from etalon import netlist, tech
 from etalon.analysis import deck
 from etalon.primitives import mirror
+from etalon.checks.gdsnets import Nets, read_top
 from readback import gate_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,20 +21,31 @@ def params(**change):
 
 # PLAN
 
-def test_reference_sits_in_the_middle_rows_at_the_centre_slot():
+def test_reference_sits_at_the_centre_of_the_middle_row():
     layout = mirror.plan(params())
-    assert layout.units % 2 == 1
-    assert layout.reference == [(2, 33), (3, 33)]
-    assert layout.rows * layout.units == 2 * 201
+    assert (layout.rows, layout.units, layout.middle) == (5, 20, 2)
+    gates, diffusions = layout.row(layout.middle)
+    reference = diffusions.index(mirror.XREF)
+    assert diffusions.count(mirror.XREF) == 1
+    assert gates[reference - 1:reference + 1] == ["IREF", "VSS"]
+    assert reference - 1 == len(gates) - 1 - reference
+    for index in range(layout.rows):
+        gates, diffusions = layout.row(index)
+        assert diffusions[:2] == ["VSS", "VSS"] and diffusions[-2:] == ["VSS", "VSS"]
+        assert len(diffusions) == len(gates) + 1
+
+
+def test_output_fingers_are_the_ratio_over_the_rows():
+    layout = mirror.plan(params())
+    outputs = sum(row[1].count(mirror.XOUT) for row in map(layout.row, range(layout.rows)))
+    assert 2 * outputs == 200
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"reference_fingers": 3}, "3 reference fingers"),
-    ({"reference_fingers": 0}, "0 reference fingers"),
-    ({"rows": 5}, "cannot sit in the middle rows of 5"),
-    ({"rows": 4}, "402 units of the mirror level do not fill 4 equal rows"),
-    ({"rows": 2, "ratio": 199}, "200 units per row leave no centre slot"),
-    ({"ratio": 0}, "ratio 0 is under 1"),
+    ({"rows": 4}, "4 rows leave no middle row"),
+    ({"rows": 3}, "200 output fingers do not fill 3 rows"),
+    ({"ratio": 190}, "19 units per row cannot sit evenly"),
+    ({"ratio": 1}, "ratio 1 is under 2"),
 ])
 def test_plan_out_of_range_stops(change, message):
     with pytest.raises(ValueError, match=message):
@@ -41,21 +53,27 @@ def test_plan_out_of_range_stops(change, message):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"tail_current": 12.1}, "bus, both sides carries 12.1 mA, over its limit of 12 mA"),
-    ({"tie_width": 0.85}, "tie strip, to both ends carries 0.875 mA, over its limit of 0.85 mA"),
+    ({"tail_current": 11.01}, "XOUT bus carries 11 mA, over its limit of 11 mA"),
+    ({"tail_current": 12.01, "xout_width": 7.0}, "VSS buses, both sides carries 12 mA, over its limit of 12 mA"),
+    ({"strap_width": 0.87}, "XOUT strap carries 1.75 mA, over its limit of 1.74 mA"),
+    ({"cascode_fingers": 34}, "cascode column carries 0.618 mA, over its limit of 0.6 mA"),
+    ({"tie_width": 0.34}, "tie strip, to both ends carries 1.05 mA, over its limit of 1.02 mA"),
 ])
 def test_current_just_past_a_limit_stops(change, message):
     with pytest.raises(ValueError, match=message):
         mirror.check_currents(params(**change))
 
 
-def test_current_at_the_limit_builds():
-    mirror.check_currents(params(tail_current=12.0))
+def test_current_at_the_limits_builds():
+    mirror.check_currents(params(tail_current=11.0))
+    mirror.check_currents(params(strap_width=0.875))
+    mirror.check_currents(params(cascode_fingers=36))
 
 
 @pytest.mark.parametrize("change, message", [
     ({"l": 0.125}, "gate length 0.125 um is under the kit's minimum"),
     ({"cascode_w": 0.145}, "under the kit's minimum of 0.15 um"),
+    ({"cascode_fingers": 41}, "41 cascode fingers"),
 ])
 def test_device_out_of_range_stops(change, message):
     with pytest.raises(ValueError, match=message):
@@ -75,8 +93,45 @@ def test_devices_read_back_from_gds(built):
         l = netlist.spice_number(element.params["l"]) * 1e6
         wanted[(round(w, 4), round(l, 4))] += ng
     assert gate_sizes(gds) == wanted
+    assert sum(wanted.values()) <= 260
+
+
+def drains(gds):
+    """The gates of the mirror level on IREF, grouped by the net of their drain, traced with gdstk."""
+    nets = Nets(read_top(gds))
+    diffusions = [(index, shape.bounding_box()) for index, shape in enumerate(nets.shapes["diff"])]
+    groups, sizes, off = {}, Counter(), []
+    for finger in nets.fingers():
+        x0, y0, x1, y1 = finger.box
+        sides = [index for index, ((a, b), (c, d)) in diffusions
+                 if b < y1 and d > y0 and (abs(c - x0) < 1e-4 or abs(a - x1) < 1e-4)]
+        assert len(sides) == 2, finger
+        named = [nets.net("diff", index) for index in sides]
+        if finger.net == "VSS":
+            off.append((finger, named))
+        if finger.net != "IREF":
+            continue
+        drain = [index for index, name in zip(sides, named) if name != "VSS"]
+        key = nets.root("diff", drain[0]) if drain else "dummy"
+        groups.setdefault(key, []).append(finger)
+        sizes[(finger.w, finger.l)] += 1
+    return groups, sizes, off
+
+
+def test_matched_fingers_read_back_at_one_width_and_a_count_of_200(built):
+    gds, _ = built["mirror"]
     design = params()
-    assert wanted[(design["w"], design["l"])] == (design["ratio"] + 1) * design["reference_fingers"] + 2 * design["rows"]
+    groups, sizes, off = drains(gds)
+    counts = sorted(len(fingers) for key, fingers in groups.items() if key != "dummy")
+    assert counts == [1, design["ratio"]]
+    assert counts[1] / counts[0] == 200
+    assert sizes == {(design["w"], design["l"]): design["ratio"] + 1 + 2 * design["rows"]}
+
+    # the finger beside the reference is held off, its gate on VSS
+    assert len(off) == 1
+    finger, named = off[0]
+    assert finger.net == "VSS" and (finger.w, finger.l) == (design["w"], design["l"])
+    assert named.count("VSS") == 1
 
 
 def test_cascode_gates_are_the_cascode_port_and_the_reference_is_a_diode(built):
@@ -140,7 +195,7 @@ def test_ratio_at_tt_follows_the_drawn_widths(tmp_path):
 def test_ratio_check_sees_a_halved_output(tmp_path):
     text = (ROOT / "netlist" / "mirror.spice").read_text()
     line = next(l for l in text.splitlines() if l.startswith("XMOUT "))
-    halved = line.replace("w=1920u", "w=960u").replace("ng=800", "ng=400")
+    halved = line.replace("w=3200u", "w=1600u").replace("ng=200", "ng=100")
     assert halved != line
     spice = tmp_path / "halved.spice"
     spice.write_text(text.replace(line, halved))

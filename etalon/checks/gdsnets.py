@@ -143,6 +143,10 @@ class Nets:
     def net(self, key, index):
         return self.names.get(self._find((key, index)))
 
+    def root(self, key, index):
+        """One node that stands for the whole net of a shape, labelled or not."""
+        return self._find((key, index))
+
     def fingers(self):
         """Every gate, with the net of its poly and its width and length read off the drawing."""
         found = []

@@ -134,8 +134,10 @@ def draw_row(cell, kind, w, l, gates, diffusions, x0=0.0, y0=0.0, strip=STRIP):
             end += 1
         net = gates[start]
         if end == start:
-            left = snap(fingers[start] + (l - HEAD) / 2)
-            right = snap(left + HEAD)
+            # a lone finger's strap is at least as wide as the finger, so the poly keeps its
+            # end cap past Activ across the whole finger (Gat.c)
+            left = snap(fingers[start] + min(0.0, (l - HEAD) / 2))
+            right = snap(left + max(HEAD, l))
             spots = [snap(fingers[start] + l / 2)]
         else:
             left, right = fingers[start], snap(fingers[end] + l)
