@@ -184,101 +184,123 @@ The tail mirror sinks about 200 IREF (10 mA) from the quad's common source SRC, 
 average current follows the chip's bias generator and not the process. It is a cascode of
 sg13_lv_nmos. IREF enters at the drain of the reference cascode, which is also the gate of the
 mirror level, so the pin sits one gate voltage above VSS. The cascode gates are a port of their
-own, CASCODE, which the stage's bias cell holds about 0.55 V above VSS. The reference cascode
-keeps the reference's drain at the output's drain voltage, so the ratio holds down to an OUT
+own, CASCODE, which the stage's bias cell holds about 0.57 V above VSS. The reference cascode
+keeps the reference's drain near the output's drain voltage, so the ratio holds down to an OUT
 voltage of about 0.3 V.
+
+The mirror was redrawn for the extracted stage (DR-12, DR-15). Magic extracts every finger as
+its own PSP instance, and the first drawing (four reference and 800 output fingers of 2.4 um,
+and as many cascode fingers of 6 um) gave 1638 of them, which took 71 of the 85 s that 5 ns of
+the extracted stage's drive bench cost. The kit's current per micron also changes with the
+finger's width (18.7 uA/um at 2 um against 27.5 uA/um at 44 um, DR-15), so the matched devices
+keep one finger width and the count of fingers sets the ratio: one reference finger and 200
+output fingers, all 16 um by 1 um. The cascodes need no matching and take few wide fingers.
 
 An earlier version biased the cascode itself through 3.5 kohm of rppd from IREF to the mirror's
 gates. It met every row of its own bench, but in the stage it took some 50 ns to settle after the
-drive started. SRC rises by about 0.3 V when the drive starts, and the cascode's gate-drain
-capacitance (about 1.5 pF over 4800 um) couples that step into IREF, the cascode gate. The
-charge could only leave through the reference, 200 times mirrored, so the tail read 13.7 mA in
-the first 10 ns and still 12 mA over the drive bench's 40 to 60 ns window (a schematic probe at tt
-on the kit's models, not kept in the repository). With the cascode gates on the bias cell's
-divider, the same step lands on a node of a few hundred ohms and dies within about 10 ns. DR-11
-keeps the finding.
+drive started, because the step on SRC coupled into the cascode gate and could only leave through
+the reference (DR-11). With the cascode gates on the bias cell's divider, the same step lands on
+a node of a few hundred ohms.
 
 | port | layer | description |
 |---|---|---|
 | IREF | Metal3 | reference current in, gates of the mirror level; left bus |
 | CASCODE | Metal3 | gates of the cascode level; left bus |
-| OUT | Metal4 | tail current in, the stage's SRC; collector above the cascodes |
+| OUT | Metal4 | tail current in, the stage's SRC; two sheets over the cascode level |
 | VSS | Metal3 | sources, substrate ties and guard ring; left bus |
 
 ### Parameters
 
 | parameter | value | description |
 |---|---|---|
-| ratio | 200 | output fingers over reference fingers, both levels |
-| reference_fingers | 4 | two units of two fingers around a shared drain |
-| w, l | 2.4 um, 0.6 um | finger of the mirror level |
-| cascode_w, cascode_l | 6.0 um, 0.5 um | finger of the cascode level |
-| rows | 6 | rows of 67 units in each level |
+| ratio | 200 | output fingers over the one reference finger |
+| w, l | 16 um, 1.0 um | every finger of the mirror level, reference, output and dummies |
+| rows | 5 | rows of the mirror level, 40 output fingers each; the reference is at the centre of the middle one |
+| cascode_fingers, cascode_w, cascode_l | 40, 90 um, 0.4 um | output cascode, 3600 um |
+| reference_cascode_w | 30 um | one finger at cascode_l |
 | tail_current | 10.5 mA | the fast corner's tail, for the current check |
 
-The values live in `design/mirror.toml`. The generator stops with a ValueError for an odd or zero
-reference finger count, reference units that cannot sit symmetrically in the middle rows, units
-that do not fill the rows evenly or leave no centre slot, a finger under the kit's minimum, and
-any conductor of the tail path over the kit's average current density (the DCCURRENTDENSITY of
-the technology LEF, 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal4).
+The values live in `design/mirror.toml`. The generator stops with a ValueError for an even row
+count (no middle row), output fingers that do not fill the rows as two-finger units, a row whose
+units cannot sit evenly on both sides of the reference, an odd cascode finger count, a finger
+under the kit's minimum, and any conductor of the tail path over the kit's average current
+density (the DCCURRENTDENSITY of the technology LEF, 1 mA/um on Metal1 and 2 mA/um on Metal2 to
+Metal4): the XOUT bus, the VSS buses, the XOUT straps and the Metal2 columns of the cascode
+level, and the tie strips.
 
 ### Layout
 
-- The mirror level is 6 rows of 67 two-finger units with a dummy finger at each row end. The
-  four reference fingers are the centre units of rows 2 and 3, so their centroid is the array's
-  centre and every output unit around them shares their gate strap and their VSS diffusion.
-- The cascode level is 6 more rows of the same plan. Its sources differ between reference and
-  output, so the reference cascode sits alone in a channel row between the levels, and the slots
-  of the reference hold shorted dummy units.
-- Every row has a p+ tie strip under it, which keeps every N+ diffusion within 20 um of a
-  substrate tie (LU.b). The VSS sources drop onto the tie on Metal1.
-- Drains leave on Metal2 tracks over the rows. Metal3 straps every 11 um join the XOUT tracks of
-  both levels. Between them, Metal3 patches lift each OUT track to Metal4 columns that meet in a
-  collector above the array, where OUT is labelled. On the row tracks alone the tail current
-  dropped 17 mV from OUT to the far cascodes at slow (extracted, before the collector), which
-  cost 1.2 % of ratio at 0.3 V.
-- The buses of XOUT and VSS (3 um of Metal3) run on both sides, IREF and CASCODE on the left.
-  The cell is 151 um by 97 um inside its guard ring.
+- The mirror level is 5 rows of 20 two-finger output units around shared XOUT drains, with a
+  dummy finger at each row end. The middle row holds the reference finger at its centre, and
+  the finger after it shares the reference's drain and is held off with its gate on VSS, so the
+  reference has a gate finger at the same pitch on both sides.
+- Every row has a p+ tie strip under it, with Metal2 over it, which carries the sources' current
+  to VSS buses on both sides. The lowest tie runs into the guard ring.
+- Each row's XOUT drains leave on a Metal2 track over the row to the XOUT bus on the right. In
+  the middle row the track parts around the reference drain meet again on Metal3.
+- The cascode level is one row of 40 fingers of 90 um right of the XOUT bus, about as high as
+  the mirror level, with ties on both sides (every N+ diffusion within 20 um of a tie, LU.b).
+  Each of its source and drain strips carries a Metal2 column. Metal3 straps cross the row,
+  XOUT and OUT in turn: the XOUT straps run on into the XOUT bus, and the OUT straps rise to two
+  Metal4 sheets, each under the 30 um that would need slits (Slt.c), where OUT is labelled.
+- The reference cascode is one finger of 30 um left of the buses. Its source meets the
+  reference drain through a Metal4 route across the buses, its drain the IREF bus on Metal2, and
+  its gate the CASCODE bus. The cascode level's gate bar reaches the CASCODE bus on Metal4 along
+  the top.
+- The cell is 114.4 um by 95.5 um with its guard ring, against 151 um by 97 um before.
+
+`signoff extract signoff/tile.toml mirror` on commit 2a7ba5f gives 253 PSP instances (the 201
+matched fingers, the held-off finger, 10 dummies and 41 cascode fingers) and 2596 resistors,
+against 1638 and 12,705 before.
 
 ### Hand estimates
 
-- The pin sits at the gate voltage of the mirror level, which carries 12.5 uA per finger. An
-  operating point of the committed schematic with the bias cell gave 0.409 V at tt (0.791 V of
-  headroom) and 0.419 V at slow (0.661 V). The self-biased version put 0.173 V of I·R on top.
-- The ratio's spread is set by the reference, whose area is 9.6 um × 0.6 um = 5.76 um2. The kit's
-  mismatch gives sigma(Vt) = 3.9 mV um / 2.4 um = 1.63 mV and sigma(beta) = 0.5 % um / 2.4 um =
-  0.21 %. With gm/Id = 11.9 /V at tt (operating point), the current spread is
-  sqrt((11.9 × 1.63 mV)^2 + 0.21 %^2) = 1.94 %, plus 0.17 % from the length mismatch of four
-  fingers. The output's 200 times larger area adds 0.14 %. That is the 2 % that we sized for,
-  against a row of 2.5 %.
-- The reference's W/L of 16 is that of the architecture's probe, which holds the ratio at 0.3 V
-  at slow. Its length was cut from 1 um to 0.6 um to bring the area from 16 um2 down to the
-  5.76 um2 that the 2 % asks for, and the output level shrinks with it. A lower W/L raises the
-  overdrive instead: four fingers of 2 um by 1 um (W/L 8) lost 6.8 % of ratio at 0.3 V at slow
-  in a schematic probe on the kit's models (a sizing script not kept in the repository).
+- The pin sits at the gate voltage of the mirror level at 50 uA in one 16 um by 1 um finger.
+  A dc sweep of that finger alone at tt (Vds = 0.28 V, the kit's models) reaches 50 uA at
+  0.339 V with gm/Id = 12.4 /V, so the headroom at 1.2 V is about 0.86 V. The bench below reads
+  0.853 V at tt.
+- The ratio's spread is set by the reference, whose area is 16 um2. The kit's mismatch gives
+  sigma(Vt) = 3.9 mV um / 4 um = 0.975 mV and sigma(beta) = 0.5 % um / 4 um = 0.125 %. With
+  gm/Id = 12.4 /V the current spread is sqrt((12.4 x 0.975 mV)^2 + 0.125 %^2) = 1.22 %, and the
+  output's 200 times larger area adds 0.09 % in quadrature. The bench reads 1.17 %, against a
+  row of 2.5 %. The first drawing's reference was 5.76 um2 and read 2.03 %.
+- The cascodes were sized with the mirror level fixed, on the schematic at the five corners
+  (operating points of a sizing script not kept in the repository). 40 output cascode fingers
+  of 120 um at L = 0.5 um put XOUT 56 mV higher at 1.0 V than at 0.3 V on OUT, and the ratio
+  errors at the two voltages lay 3.4 to 4.1 % apart. 40 fingers of 90 um at L = 0.4 um put
+  them 2.5 to 3.1 % apart, which fits the plus and minus 3 % of the rows. The one reference
+  cascode finger then sets XREF between the two XOUT levels. Beside 120 um output fingers a
+  24 um one read 0.0 % and +3.4 % at tt, because a narrow finger carries less current per
+  micron than a wide one. 30 um centres the two beside 90 um fingers.
 
 ### Results
 
 The bench `benches/mirror.sp` feeds IREF from VDD at the corner's value, takes CASCODE from the
 stage's bias cell, holds OUT at 0.3 V and then at 1.0 V, and prints the ratio of the tail current
 to 200 IREF, VDD - V(IREF) and the cascode voltage. The figures are from
-`signoff run signoff/tile.toml` on commit 707f289, on the netlists that Magic extracted with R
-and C from the mirror (1638 devices, 12705 resistors) and from the bias cell.
+`signoff sim signoff/tile.toml mirror` on commit 2a7ba5f with KLU, on the netlists that Magic
+extracted with R and C from the mirror and from the bias cell.
 
 | corner | ratio error at 0.3 V | ratio error at 1.0 V | VDD - V(IREF) |
 |---|---|---|---|
-| tt | -0.86 % | +1.51 % | 0.786 V |
-| slow | -1.53 % | +1.97 % | 0.656 V |
-| fast | -0.69 % | +1.41 % | 0.929 V |
-| sf_hot | -1.42 % | +2.03 % | 0.683 V |
-| fs_cold | -0.71 % | +1.34 % | 0.904 V |
+| tt | -1.08 % | +1.56 % | 0.853 V |
+| slow | -1.76 % | +1.41 % | 0.731 V |
+| fast | -0.87 % | +1.84 % | 0.989 V |
+| sf_hot | -1.59 % | +1.67 % | 0.754 V |
+| fs_cold | -0.96 % | +1.60 % | 0.968 V |
 
-Over 40 mismatch samples at tt the ratio's sigma over mean is 2.03 % at 0.3 V and 2.02 % at
-1.0 V, against 1.87 % for the self-biased version (commit 8f81b2e) and 2 % by the hand
-estimate above. The cause of the difference was not looked into. The project rows hold the error within 3 % at both voltages at every corner, the spread at 2.5 %, and
-the headroom at 0.3 V at every corner. The unit tests read the gate sizes back from the GDS with
-gdstk, and run the committed schematic netlist with the bias cell at tt, where the ratio lies
-within 3 % of the drawn width ratio of 200 at both voltages.
+Over 40 mismatch samples at tt the ratio's sigma over mean is 1.17 % at 0.3 V and 1.18 % at
+1.0 V. The project rows hold the error within 3 % at both voltages at every corner, the spread at
+2.5 %, and the headroom at 0.3 V at every corner. The tightest is the ratio at 0.3 V at slow,
+1.24 % inside its row. The 85 runs of the bench (five corners and 40 samples) took 38 s of wall
+time and 1.6 core-minutes, extraction included, against 33.7 core-minutes for the first drawing
+with the default solver.
+
+The unit tests read the gate sizes back from the GDS with gdstk, trace the drain of every
+finger on IREF through the layout (`etalon.checks.gdsnets`), and hold one finger width for all
+212 fingers of the mirror level, one reference finger against 200 output fingers, and the
+held-off finger's gate on VSS. They also run the committed schematic netlist with the bias cell
+at tt, where the ratio lies within 3 % of the drawn width ratio of 200 at both voltages.
 
 The bench is DC only. The mirror's settling after a step on OUT, which DR-11 is about, is seen
 only in the stage's drive bench.
