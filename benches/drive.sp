@@ -27,11 +27,11 @@ RLN tank_n outn {rloss}
 RLOAD outp outn 100
 
 * CODE
-* 8, the code nearest 2.4 GHz at tt by the tune bench
-VT0 tune0 0 0
-VT1 tune1 0 0
-VT2 tune2 0 0
-VT3 tune3 0 {vdd}
+* 7, the code nearest 2.4 GHz at tt by the tune bench
+VT0 tune0 0 {vdd}
+VT1 tune1 0 {vdd}
+VT2 tune2 0 {vdd}
+VT3 tune3 0 0
 
 XDUT in0 in90 in180 in270 outp outn tune0 tune1 tune2 tune3 iref vdd 0 doubler
 

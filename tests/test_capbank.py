@@ -55,6 +55,26 @@ def inside(point, box):
     return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
 
 
+def fingers_across(diffusion, poly):
+    """Width and length of every gate that crosses the diffusion, whichever way it runs."""
+    x0, y0, x1, y1 = diffusion
+    found = []
+    for b in poly:
+        if b[0] < x0 and b[2] > x1 and b[1] >= y0 and b[3] <= y1:
+            found.append((round(x1 - x0, 4), round(b[3] - b[1], 4)))
+        elif b[1] < y0 and b[3] > y1 and b[0] >= x0 and b[2] <= x1:
+            found.append((round(y1 - y0, 4), round(b[2] - b[0], 4)))
+    return found
+
+
+def test_fingers_are_read_either_way():
+    along_x = (-0.18, 0.34, 14.88, 0.47)
+    along_y = (0.34, -0.18, 0.47, 14.88)
+    short = (0.0, 0.34, 14.0, 0.47)
+    assert fingers_across((0.0, 0.0, 14.7, 4.38), [along_x, short]) == [(14.7, 0.13)]
+    assert fingers_across((0.0, 0.0, 4.38, 14.7), [along_y, short]) == [(14.7, 0.13)]
+
+
 def drawn_units(path):
     """Each unit's bit, found from the GDS: the Via1 of its gate onto a labelled TUNE line."""
     library = gdstk.read_gds(str(path))
@@ -89,10 +109,7 @@ def test_devices_read_back_per_bit(built):
     mims = sorted((round(b[2] - b[0], 4), round(b[3] - b[1], 4)) for b in rectangles(unit, tech.MIM))
     switch = [b for b in rectangles(unit, tech.ACTIV) if b[3] - b[1] > 1.0]
     assert len(switch) == 1
-    switch = switch[0]
-    fingers = [b for b in rectangles(unit, tech.GATPOLY)
-               if b[0] >= switch[0] and b[2] <= switch[2] and b[1] < switch[1] and b[3] > switch[3]]
-    drawn_fingers = Counter((round(switch[3] - switch[1], 4), round(b[2] - b[0], 4)) for b in fingers)
+    drawn_fingers = Counter(fingers_across(switch[0], rectangles(unit, tech.GATPOLY)))
 
     # sizes written in the netlist
     subckts = netlist.read(spice)
@@ -118,8 +135,36 @@ def test_devices_read_back_per_bit(built):
 
 def test_dc_path_bodies_read_back(built):
     gds, spice = built["capbank"]
+    design = params()
     result = rbody.check(gds, spice)
-    assert result.drawn == result.wanted == 2 * capbank.BITS * params()["path_segments"]
+    assert result.drawn == result.wanted == 2 * capbank.BITS * design["path_segments"]
+
+    # every body lies across a dummy slot, one path of path_segments on each node of each bit
+    width = capbank.frame(design, mim.load(ROOT / "design" / "mim.toml")["unit"]).width
+    paths = Counter()
+    for pair in result.pairs:
+        x0, _, x1, _ = pair.body.box
+        assert round(x1 - x0, 4) == pair.body.l == design["path_l"]
+        assert x1 <= width or x0 >= 2 * width
+        paths[pair.instance.name.split("_")[0]] += 1
+    assert paths == {f"XRP{net}{bit}": design["path_segments"] for net in "AB" for bit in range(capbank.BITS)}
+
+
+def test_turned_drawing_exchanges_x_and_y():
+    class Sink:
+        subckt = "netlist"
+
+        def __init__(self):
+            self.boxes = []
+
+        def box(self, spec, *corners):
+            self.boxes.append(corners)
+
+    sink = Sink()
+    assert capbank.Turned(sink, 10.0, 5.0).box(tech.METAL1, 1.0, 2.0, 3.0, 4.5) == (1.0, 2.0, 3.0, 4.5)
+    assert capbank.Turned(sink, 10.0, 5.0, mirrored=True).box(tech.METAL1, 1.0, 2.0, 3.0, 4.5) == (1.0, 2.0, 3.0, 4.5)
+    assert sink.boxes == [(12.0, 6.0, 14.5, 8.0), (5.5, 6.0, 8.0, 8.0)]
+    assert capbank.Turned(sink, 0.0, 0.0).subckt == "netlist"
 
 
 # BENCH
@@ -148,9 +193,9 @@ def kit_header():
 
 def test_lsb_matches_the_hand_value(tmp_path):
     # An on unit is two unit MIMs in series. Off, each MIM stays in series with the switch
-    # node's own capacitance (junctions, gate overlap and drain coupling, about 0.65 fF per um
-    # of switch in a schematic probe, 76 fF for 117.6 um), so the step is expected near
-    # 83/(83 + 76) = 0.52 of the series value. A unit of half the area gives 0.18 and a
+    # node's own capacitance (junctions, gate overlap and drain coupling, about 0.69 fF per um
+    # of switch in 8 fingers on this bench, 81 fF for 117.6 um), so the step is expected near
+    # 83/(83 + 81) = 0.51 of the series value. A unit of half the area gives 0.17 and a
     # missing series MIM about 1.
     cell = (ROOT / "netlist" / "capbank.spice").read_text()
     raw = deck.run(bench(tmp_path, cell, kit_header()), tmp_path, "capbank_tt")

@@ -13,21 +13,29 @@ CASES = tomllib.loads((Path(__file__).parent / "cases" / "rbody.toml").read_text
 PITCH = 1.0
 
 
-def draw_row(path, case):
-    """Straight segments side by side, each poly running 0.5 um past its own SalBlock at both ends."""
+def draw_row(path, case, turned=False):
+    """Straight segments side by side, each poly running 0.5 um past its own SalBlock at both ends.
+
+    A turned row has x and y exchanged, so that its segments run along x.
+    """
     w, l, count = CASES["w"], CASES["l"], CASES["segments"]
     longer = {index: nm / 1000 for index, nm in case.get("longer", [])}
     wider = {index: nm / 1000 for index, nm in case.get("wider", [])}
     indices = [index for index in range(count + case.get("extra", 0)) if index != case.get("drop")]
     cell = gdstk.Cell("row")
+
+    def add(layer, x0, y0, x1, y1):
+        corners = ((y0, x0), (y1, x1)) if turned else ((x0, y0), (x1, y1))
+        cell.add(gdstk.rectangle(*corners, *layer))
+
     for index in indices:
         x = index * PITCH
         width = w + wider.get(index, 0.0)
-        cell.add(gdstk.rectangle((x, -0.5), (x + width, l + 0.6), *tech.GATPOLY))
-        cell.add(gdstk.rectangle((x - 0.2, 0), (x + width + 0.2, l + longer.get(index, 0.0)), *tech.SALBLOCK))
+        add(tech.GATPOLY, x, -0.5, x + width, l + 0.6)
+        add(tech.SALBLOCK, x - 0.2, 0, x + width + 0.2, l + longer.get(index, 0.0))
     last = max(indices) + 1
-    cell.add(gdstk.rectangle((-0.4, -0.7), (last * PITCH, l + 0.8), *tech.PSD))
-    cell.add(gdstk.rectangle((-0.4, -0.7), (last * PITCH, l + 0.8), *tech.EXTBLOCK))
+    add(tech.PSD, -0.4, -0.7, last * PITCH, l + 0.8)
+    add(tech.EXTBLOCK, -0.4, -0.7, last * PITCH, l + 0.8)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(str(path))
@@ -51,10 +59,11 @@ def spice(tmp_path):
     return path
 
 
+@pytest.mark.parametrize("turned", [False, True], ids=["upright", "turned"])
 @pytest.mark.parametrize("case", CASES["case"], ids=[case["name"] for case in CASES["case"]])
-def test_synthetic_rows(tmp_path, spice, case):
+def test_synthetic_rows(tmp_path, spice, case, turned):
     gds = tmp_path / "row.gds"
-    draw_row(gds, case)
+    draw_row(gds, case, turned)
     if case["expect"] == "pass":
         result = rbody.check(gds, spice)
     else:
@@ -64,7 +73,7 @@ def test_synthetic_rows(tmp_path, spice, case):
     assert result.passed == (case["expect"] == "pass")
     assert result.worst.error * 1000 == pytest.approx(case["worst_nm"], abs=0.01)
     if "worst" in case:
-        assert round(result.worst.body.box[0] / PITCH) == case["worst"]
+        assert round(result.worst.body.box[1 if turned else 0] / PITCH) == case["worst"]
 
 
 def test_built_rbias_matches_its_netlist(built):

@@ -13,20 +13,23 @@ PORTS = ["OUTP", "OUTN"] + [f"TUNE{bit}" for bit in range(BITS)] + ["VSS"]
 
 # GEOMETRY
 RAIL = 0.6                       # p+ tie along the bottom of every slot
-SIDE = 0.9                       # slot edge to MIM, half of TM1.b between neighbouring top plates with their overhang
+SIDE = 2.9                       # slot edge to MIM; wide enough for a DC path across a dummy slot
 MIM_GAP = 1.8                    # between the two MIMs of a slot: TM1.b and the plates' overhang, with Metal5 apart
 TUNE_WIDTH = 0.3                 # Metal2 TUNE lines at the column's edges, bits 0 and 1 left, 2 and 3 right
 TUNE_SPACE = 0.25
 TUNE_EDGE = 0.1                  # slot edge to the outer TUNE line
+GATE_ROOM = 0.5                  # from the inner TUNE line to the switch's gate strap
 SWITCH_STRIP = 0.21              # Metal1 over the switch's drains, Via1 with V1.c; narrower than usual to keep A from B
 STRAP_GAP = 0.8                  # between the A and B straps over the switch
-STRAP_MARGIN = 0.2               # from the switch diffusion's edges to its straps
-LINK = 1.3                       # Metal4 between the units of a bit, beside the switch row
+STRAP_MARGIN = 0.2               # from the switch diffusion's ends to its straps
+LINK = 1.3                       # Metal4 between the units of a bit, at the slot's sides
 # Two rows of Via4 on each bottom plate's reach: at 9 ohm a via, one row of 21 cost a quarter ohm
 REACH = snap_up(tech.MIM_I + 2 * tech.VN_A + tech.VN_B + tech.VN_C1)
-ROUTE = (1.2, 1.7)               # y of the Metal4 run from a bit's A node to its DC path, above the tie stacks
-TIE_TO_DIFFUSION = snap(tech.PSD_C1 + tech.PSD_J + tech.GAT_C)
-RESISTOR_LIFT = snap(tech.PSD_C1 + tech.EXTB_C)                  # EXTBlock of a DC path to the rail's pSD
+SWITCH_LIFT = snap(tech.PSD_C1 + tech.PSD_D)                     # rail's pSD to the switch's n+ diffusion
+PATH_LIFT = 0.2                  # DC path above the dummy's tie stack
+PATH_GAP = 0.4                   # DC path's node end to the unit column
+LANDING = 0.2                    # Metal1 past a DC path's end, under its Via1 to Via3
+ROUTE = 0.5                      # Metal4 from a DC path to its node
 
 
 @dataclass(frozen=True)
@@ -37,8 +40,48 @@ class Frame:
     mim_p: float                 # x of the MIM on OUTP
     mim_n: float                 # x of the MIM on OUTN
     mim_y: float
+    switch_x: float              # left end of the switch diffusion, whose fingers run along x
     switch_y: float              # bottom of the switch diffusion
+    row: float                   # height of the switch diffusion
+    overhang: float              # gate strap past each end of the diffusion
+    floor: float                 # lowest Metal4 on B, clear of the plate below reaching up
+    path_y: float                # bottom of a DC path in a dummy slot
     tune: list                   # x0 of each TUNE line, bit 0 first
+
+
+class Turned:
+    """Draws into a cell with x and y exchanged.
+
+    The drawing's x runs up from y0 and its y runs along x from x0, towards smaller x when
+    mirrored. box() returns the box as the drawing gave it, so that generators which reuse
+    their own boxes keep working.
+    """
+
+    def __init__(self, cell, x0, y0, mirrored=False):
+        self.cell = cell
+        self.x0, self.y0 = x0, y0
+        self.sign = -1 if mirrored else 1
+        self.subckt = getattr(cell, "subckt", None)
+
+    def place(self, x0, y0, x1, y1):
+        xa, xb = snap(self.x0 + self.sign * y0), snap(self.x0 + self.sign * y1)
+        return (min(xa, xb), snap(self.y0 + x0), max(xa, xb), snap(self.y0 + x1))
+
+    def box(self, spec, x0, y0, x1, y1):
+        self.cell.box(spec, *self.place(x0, y0, x1, y1))
+        return (x0, y0, x1, y1)
+
+
+class Outline:
+    """Takes a drawing's boxes and keeps their extent."""
+
+    def __init__(self):
+        self.extent = None
+
+    def box(self, spec, x0, y0, x1, y1):
+        known = self.extent or (x0, y0, x1, y1)
+        self.extent = (min(known[0], x0), min(known[1], y0), max(known[2], x1), max(known[3], y1))
+        return (x0, y0, x1, y1)
 
 
 # PARAMETERS
@@ -65,37 +108,56 @@ def check(params, unit):
     segments = params["path_segments"]
     resistor.check_size(float(params["path_w"]), float(params["path_l"]), segments)
     if segments % 2:
-        raise ValueError(f"{segments} path segments: the count must be even so that both ends sit at the bottom")
+        raise ValueError(f"{segments} path segments: the count must be even so that both ends sit at one end")
     mim.check_size(float(unit["w"]), float(unit["l"]))
     margin = float(params["ring_margin"])
     if not (margin >= resistor.RING_MARGIN - 1e-9) or not tech.on_grid(margin):
         raise ValueError(f"ring margin {margin} um must be on the grid and at least {resistor.RING_MARGIN} um")
 
 
+def switch_row(cell, fingers, fw, fl):
+    """The switch drawn along x in its own frame: diffusions alternate between A and B."""
+    diffusions = ["A" if index % 2 == 0 else "B" for index in range(fingers + 1)]
+    return mos.draw_row(cell, "nmos", fw, fl, ["G"] * fingers, diffusions, strip=SWITCH_STRIP)
+
+
 def frame(params, unit):
     cw, cl = float(unit["w"]), float(unit["l"])
     fingers, fw, fl = params["switch_fingers"], float(params["switch_w"]), float(params["switch_l"])
     width = snap(2 * SIDE + 2 * cw + MIM_GAP)
-    row = snap(2 * mos.SD_END + fingers * fl + (fingers - 1) * mos.SD_INNER)
-
-    mim_y = snap(RAIL + REACH + 0.05)
-    switch_y = snap(RAIL + TIE_TO_DIFFUSION)
     # the slot holds a bottom plate with its reach, and Metal5 space to the next one
     height = snap_up(cl + tech.MIM_C + REACH + tech.MN_E)
+    mim_y = snap(RAIL + REACH + 0.05)
     pitch = snap(TUNE_WIDTH + TUNE_SPACE)
     tune = [TUNE_EDGE, snap(TUNE_EDGE + pitch), snap(width - TUNE_EDGE - pitch - TUNE_WIDTH),
             snap(width - TUNE_EDGE - TUNE_WIDTH)]
-    left = snap(width / 2 - row / 2)
-    if left < tune[1] + TUNE_WIDTH + 0.5 or left < SIDE - tech.MIM_C + LINK + 0.3:
-        raise ValueError(f"a switch of {fingers} fingers ({row} um) leaves no room for the TUNE lines and the node links")
+
+    outline = Outline()
+    row = switch_row(outline, fingers, fw, fl)
+    length = snap(row.x1 - row.x0)
+    overhang = snap(outline.extent[3] - fw)
+    switch_y = snap(RAIL + SWITCH_LIFT)
+    if switch_y + length > height - SWITCH_LIFT + 1e-9:
+        raise ValueError(f"a switch of {fingers} fingers ({length} um) does not fit in a slot {height} um high")
+    switch_x = snap(width / 2 - fw / 2)
+    if switch_x - overhang < tune[1] + TUNE_WIDTH + GATE_ROOM - 1e-9:
+        raise ValueError(f"a switch finger of {fw} um does not fit between the TUNE lines of a {width} um slot")
     strap = snap((fw - 2 * STRAP_MARGIN - STRAP_GAP) / 2)
     if strap < tech.VN_A + 2 * tech.VN_C1 - 1e-9:
         raise ValueError(f"a switch finger of {fw} um leaves straps of {strap} um, under the "
                          f"{snap(tech.VN_A + 2 * tech.VN_C1)} um that a via with its endcaps needs")
-    top_of_switch = switch_y + fw + 1.0
-    if top_of_switch > height:
-        raise ValueError(f"a switch finger of {fw} um does not fit under the slot's MIM")
-    return Frame(width, height, SIDE, snap(SIDE + cw + MIM_GAP), mim_y, switch_y, tune)
+    floor = snap(mim_y + cl + REACH - height + tech.MN_E)
+
+    # a DC path lies across a dummy slot, above the dummy's tie stack
+    pw, pl, segments = float(params["path_w"]), float(params["path_l"]), params["path_segments"]
+    across, along = resistor.size(pw, pl, segments)
+    path_y = snap(mim_y - tech.MIM_I + PATH_LIFT)
+    if along + PATH_GAP > width + 1e-9:
+        raise ValueError(f"a DC path of {along} um does not fit across a slot of {width} um")
+    if path_y + across > height - tech.PSD_C1 - tech.EXTB_C + 1e-9:
+        raise ValueError(f"a DC path of {segments} segments ({across} um) does not fit in a slot {height} um high")
+    return Frame(width, height, SIDE, snap(SIDE + cw + MIM_GAP), mim_y, switch_x, switch_y, length,
+                 overhang, floor, path_y, tune)
 
 
 # WIRING HELPERS
@@ -127,47 +189,66 @@ def draw_unit(params, unit, source):
     cell = Cell("capbank_unit", ["P", "N", "G", "A", "B", "VSS"], source)
     rail(cell, place.width)
 
-    # SWITCH; its drains alternate between the two nodes
-    diffusions = ["A" if index % 2 == 0 else "B" for index in range(fingers + 1)]
-    row_width = snap(2 * mos.SD_END + fingers * fl + (fingers - 1) * mos.SD_INNER)
-    row = mos.draw_row(cell, "nmos", fw, fl, ["G"] * fingers, diffusions,
-                       x0=snap(place.width / 2 - row_width / 2), y0=place.switch_y, strip=SWITCH_STRIP)
+    # SWITCH, fingers along x under both MIMs, drawn in its own frame and turned
+    turned = Turned(cell, place.switch_x, place.switch_y)
+    row = switch_row(turned, fingers, fw, fl)
     cell.subckt.mos("1", "A", "G", "B", "VSS", tech.NMOS_LV, snap(fingers * fw), fl, ng=fingers)
 
-    # Metal2 and Metal3 straps over the row, A on the lower half and B on the upper, held apart
-    # by STRAP_GAP because every fF between them adds to the bank's off capacitance
-    middle = snap(place.switch_y + fw / 2)
+    # Gate straps at both ends, so that the TUNE lines on either side can take the gate, and a
+    # finger's gate resistance is a quarter of what one strap would leave.
+    strap_top = row.y1
+    strap_bottom = snap(strap_top - mos.HEAD)
+    turned.box(tech.GATPOLY, row.fingers[0], snap(fw - strap_top), snap(row.fingers[-1] + fl), snap(fw - strap_bottom))
+    if fw - strap_bottom < -tech.GAT_C:
+        for x in row.fingers:
+            turned.box(tech.GATPOLY, x, snap(fw - strap_bottom), snap(x + fl), -tech.GAT_C)
+    for pad in row.pads:
+        cy = snap(pad.y0 + tech.M1_C1)
+        cx = snap(pad.xc - tech.CNT_A / 2)
+        turned.box(tech.CONT, cx, snap(fw - cy - tech.CNT_A), snap(cx + tech.CNT_A), snap(fw - cy))
+    pads = row.pads
+    gates = {
+        "right": turned.place(pads[0].x0, pads[0].y0, pads[-1].x1, pads[0].y1),
+        "left": turned.place(pads[0].x0, snap(fw - pads[0].y1), pads[-1].x1, snap(fw - pads[0].y0)),
+    }
+    for gate in gates.values():
+        cell.box(tech.METAL1, *gate)
+
+    # Metal2 and Metal3 straps across the row, A over the left half of the fingers and B over
+    # the right, held apart by STRAP_GAP because every fF between them adds to the bank's off
+    # capacitance. Each sits under its own MIM.
+    middle = snap(fw / 2)
     half = snap(STRAP_GAP / 2)
-    straps = {"A": (snap(place.switch_y + STRAP_MARGIN), snap(middle - half)),
-              "B": (snap(middle + half), snap(place.switch_y + fw - STRAP_MARGIN))}
-    for net, (y0, y1) in straps.items():
-        cell.box(tech.METAL2, row.x0, y0, row.x1, y1)
-        cell.box(tech.METAL3, row.x0, y0, row.x1, y1)
-        vias(cell, tech.VIA2, row.x0, y0, row.x1, y1)
+    spans = {"A": (STRAP_MARGIN, snap(middle - half)), "B": (snap(middle + half), snap(fw - STRAP_MARGIN))}
+    straps = {}
+    for net, (y0, y1) in spans.items():
+        turned.box(tech.METAL2, row.x0, y0, row.x1, y1)
+        turned.box(tech.METAL3, row.x0, y0, row.x1, y1)
+        vias(turned, tech.VIA2, row.x0, y0, row.x1, y1)
         for strip in row.sd:
             if strip.net == net:
                 half_via = snap(tech.VN_A / 2 + tech.VN_C)
-                vias(cell, tech.VIA1, snap(strip.xc - half_via), y0, snap(strip.xc + half_via), y1,
+                vias(turned, tech.VIA1, snap(strip.xc - half_via), y0, snap(strip.xc + half_via), y1,
                      enclosure=tech.VN_C)
-    gate = (row.pads[0].x0, row.pads[0].y0, row.pads[-1].x1, row.pads[0].y1)
-    cell.box(tech.METAL1, *gate)
+        straps[net] = turned.place(row.x0, y0, row.x1, y1)
 
     # CAPACITORS, top plates on the ports, bottom plates on the switch nodes. The plate on A
-    # reaches down past the A strap and the plate on B up past the B strap, so that each
-    # node's Metal4 sheet lies over its own strap alone.
+    # reaches down and its Metal4 sheet rises to the top of the A strap; the plate on B
+    # reaches up and its sheet comes down over the B strap alone.
     cap_p = mim.draw(cell, place.mim_p, place.mim_y, cw, cl, "P", "A", name="P", reach="south", reach_length=REACH)
     cap_n = mim.draw(cell, place.mim_n, place.mim_y, cw, cl, "N", "B", name="N", reach="north", reach_length=REACH)
-    for net, cap, reach in (("A", cap_p, "south"), ("B", cap_n, "north")):
-        y0, y1 = straps[net]
-        bar = reach_bar(cap, reach)
-        vias(cell, tech.VIA4, *bar)
-        if reach == "south":
-            cell.box(tech.METAL4, cap.bottom[0], bar[1], cap.bottom[2], y1)
-        else:
-            cell.box(tech.METAL4, cap.bottom[0], y0, cap.bottom[2], bar[3])
-        x0, x1 = max(row.x0, cap.bottom[0]), min(row.x1, cap.bottom[2])
-        vias(cell, tech.VIA3, x0, y0, x1, y1)
-    return cell, place, gate, straps, (cap_p.top, cap_n.top)
+    a_strap, b_strap = straps["A"], straps["B"]
+    bar = reach_bar(cap_p, "south")
+    vias(cell, tech.VIA4, *bar)
+    a_sheet = (min(cap_p.bottom[0], a_strap[0]), bar[1], a_strap[2], a_strap[3])
+    cell.box(tech.METAL4, *a_sheet)
+    vias(cell, tech.VIA3, *a_strap)
+    bar = reach_bar(cap_n, "north")
+    vias(cell, tech.VIA4, *bar)
+    b_sheet = (b_strap[0], place.floor, max(cap_n.bottom[2], b_strap[2]), bar[3])
+    cell.box(tech.METAL4, *b_sheet)
+    vias(cell, tech.VIA3, b_strap[0], max(place.floor, b_strap[1]), b_strap[2], b_strap[3])
+    return cell, place, gates, {"A": a_sheet, "B": b_sheet}, (cap_p.top, cap_n.top)
 
 
 def draw_dummy(params, unit, source):
@@ -184,7 +265,7 @@ def draw_dummy(params, unit, source):
     cap_n = mim.draw(cell, place.mim_n, place.mim_y, cw, cl, "VSS", "VSS", name="N", reach="north", reach_length=REACH)
     cell.box(tech.METAL5, cap_p.bottom[0], cap_n.bottom[1], cap_n.bottom[2], cap_p.bottom[3])
     cell.box(tech.TOPMETAL1, cap_p.top[0], cap_p.top[1], cap_n.top[2], cap_p.top[3])
-    # the tie sits at the inner end of the plate, clear of the DC paths' Metal4 runs near the slot's sides
+    # the tie sits below the DC paths, at the inner end of the plate
     bar = reach_bar(cap_p, "south")
     x1 = snap(cap_p.bottom[2] - 0.2)
     x0 = snap(x1 - 1.0)
@@ -201,7 +282,7 @@ def build(params=None, source="design/capbank.toml", unit_source="design/mim.tom
     params = params if params is not None else load(source)
     unit_size = mim.load(unit_source)["unit"]
     check(params, unit_size)
-    unit, place, gate, straps, tops = draw_unit(params, unit_size, f"{source} with [unit] of {unit_source}")
+    unit, place, gates, sheets, tops = draw_unit(params, unit_size, f"{source} with [unit] of {unit_source}")
     dummy, _, dummy_top, dummy_bottom = draw_dummy(params, unit_size, source)
     order = params["order"]
     rows = len(order) + 2
@@ -231,9 +312,14 @@ def build(params=None, source="design/capbank.toml", unit_source="design/mim.tom
         count[bit] += 1
         units.append((bit, row))
 
-        # gate out to its TUNE line on Metal1, up to it through Via1
+        # gate out to its TUNE line on Metal1 from the strap on that side, up to it through Via1
         line = snap(x + place.tune[bit])
-        gx0, gx1 = (line, snap(x + gate[0])) if bit < 2 else (snap(x + gate[2]), snap(line + TUNE_WIDTH))
+        if bit < 2:
+            gate = gates["left"]
+            gx0, gx1 = line, snap(x + gate[0])
+        else:
+            gate = gates["right"]
+            gx0, gx1 = snap(x + gate[2]), snap(line + TUNE_WIDTH)
         cell.box(tech.METAL1, gx0, snap(y + gate[1]), gx1, snap(y + gate[3]))
         vias(cell, tech.VIA1, line, snap(y + gate[1]), snap(line + TUNE_WIDTH), snap(y + gate[3]),
              enclosure=tech.VN_C)
@@ -241,11 +327,13 @@ def build(params=None, source="design/capbank.toml", unit_source="design/mim.tom
         cell.subckt.instance(f"D{index}", dummy.subckt, ["VSS"])
     cell.units = units
 
-    # NODES OF A BIT, joined on Metal4 beside the switch row from one unit's sheet to the next one's
+    # NODES OF A BIT, joined on Metal4 at the slot's sides from one unit's sheet to the next one's
+    cw = float(unit_size["w"])
     a_x = (snap(place.mim_p - tech.MIM_C), snap(place.mim_p - tech.MIM_C + LINK))
-    b_x = (snap(place.mim_n + float(unit_size["w"]) + tech.MIM_C - LINK), snap(place.mim_n + float(unit_size["w"]) + tech.MIM_C))
-    reach = {"A": (a_x, straps["A"][1], snap(height + place.mim_y - REACH)),
-             "B": (b_x, snap(place.mim_y + float(unit_size["l"]) + REACH), snap(height + straps["B"][0]))}
+    b_x = (snap(place.mim_n + cw + tech.MIM_C - LINK), snap(place.mim_n + cw + tech.MIM_C))
+    b_bar = snap(place.mim_y + float(unit_size["l"]) + tech.MIM_I)
+    reach = {"A": (a_x, sheets["A"][3], snap(height + sheets["A"][1])),
+             "B": (b_x, b_bar, snap(height + place.floor))}
     for (bit, row), (next_bit, next_row) in zip(units, units[1:]):
         if bit != next_bit:
             continue
@@ -253,29 +341,37 @@ def build(params=None, source="design/capbank.toml", unit_source="design/mim.tom
             y = snap(row * height)
             cell.box(tech.METAL4, snap(width + x0), snap(y + low), snap(width + x1), snap(y + high))
 
-    # DC PATHS, one rppd chain per node of each bit, under the dummy beside the bit's first unit
+    # DC PATHS, one rppd chain per node of each bit, across the dummy slot beside the bit's first
+    # unit: A in the left column, B in the right, each with both ends next to the unit column
     pw, pl, segments = float(params["path_w"]), float(params["path_l"]), params["path_segments"]
-    chain_width, _ = resistor.size(pw, pl, segments)
     firsts = {}
     for bit, row in units:
         firsts.setdefault(bit, row)
-    a_edge = snap(width + place.mim_p - tech.MIM_C)
-    b_edge = snap(width + place.mim_n + float(unit_size["w"]) + tech.MIM_C)
-    b_route = (snap(straps["B"][0] + 0.3), snap(straps["B"][0] + 0.8))
     for bit, row in firsts.items():
         y = snap(row * height)
-        lift = snap(y + RAIL + RESISTOR_LIFT)
-        # left column: the chain runs from the rail on its left end to node A on its right end
-        x_left = snap(width - 2.0 - chain_width)
-        drawn = resistor.draw(cell, x_left, lift, pw, pl, segments, "VSS", f"A{bit}", name=f"PA{bit}_")
-        node = _path_ends(cell, drawn.plus, drawn.minus, y)
-        cell.box(tech.METAL4, node[0], node[1], a_edge, node[3])
-        # right column: from node B on its left end to the rail on its right end
-        x_right = snap(2 * width + 2.0)
-        drawn = resistor.draw(cell, x_right, lift, pw, pl, segments, f"B{bit}", "VSS", name=f"PB{bit}_")
-        node = _path_ends(cell, drawn.minus, drawn.plus, y)
-        cell.box(tech.METAL4, node[0], node[1], node[2], snap(y + b_route[1]))
-        cell.box(tech.METAL4, b_edge, snap(y + b_route[0]), node[2], snap(y + b_route[1]))
+        for net in ("A", "B"):
+            if net == "A":
+                turned = Turned(cell, snap(width - PATH_GAP), snap(y + place.path_y), mirrored=True)
+            else:
+                turned = Turned(cell, snap(2 * width + PATH_GAP), snap(y + place.path_y))
+            drawn = resistor.draw(turned, 0.0, 0.0, pw, pl, segments, "VSS", f"{net}{bit}", name=f"P{net}{bit}_")
+            ground = turned.place(*drawn.plus)
+            node = turned.place(*drawn.minus)
+            cell.box(tech.METAL1, ground[0], y, ground[2], ground[3])
+            sheet = sheets[net]
+            if net == "A":
+                landing = (node[0], node[1], snap(node[2] + LANDING), node[3])
+                jog = (snap(width + sheet[0]), snap(width + sheet[0] + ROUTE))
+                run = (landing[0], jog[1])
+            else:
+                landing = (snap(node[0] - LANDING), node[1], node[2], node[3])
+                jog = (snap(width + sheet[2] - ROUTE), snap(width + sheet[2]))
+                run = (jog[0], landing[2])
+            stack(cell, *landing, 1, 4)
+            cell.box(tech.METAL4, run[0], landing[1], run[1], landing[3])
+            low, high = snap(y + sheet[1]), snap(y + sheet[3])
+            if landing[1] < low or landing[3] > high:
+                cell.box(tech.METAL4, jog[0], min(landing[1], low), jog[1], max(landing[3], snap(low + ROUTE)))
 
     # TUNE LINES at the edges of the middle column, labelled in the bottom dummy slot
     top = snap((rows - 1) * height)
@@ -306,7 +402,7 @@ def build(params=None, source="design/capbank.toml", unit_source="design/mim.tom
     half = snap(tech.TM1_A / 2)
     via_y = snap(dummy_bottom[1] + tech.TV1_C)
     for column in range(3):
-        centre = snap(column * width + place.mim_p + float(unit_size["w"]) / 2)
+        centre = snap(column * width + place.mim_p + cw / 2)
         cell.box(tech.TOPVIA1, snap(centre - tech.TV1_A / 2), via_y, snap(centre + tech.TV1_A / 2),
                  snap(via_y + tech.TV1_A))
         cell.box(tech.TOPMETAL1, snap(centre - half), snap(via_y - tech.TV1_D), snap(centre + half), dummy_top[3])
@@ -323,12 +419,3 @@ def build(params=None, source="design/capbank.toml", unit_source="design/mim.tom
             cell.box(tech.PSD, x0, snap(y - tech.PSD_C1), x1, snap(y + RAIL + tech.PSD_C1))
     cell.label("VSS", tech.METAL1, outer[0], outer[1], snap(outer[0] + ring), snap(outer[1] + ring))
     return cell
-
-
-def _path_ends(cell, ground, node, y):
-    """The rail end of a DC path drops to the rail; the node end rises to Metal4, whose box is returned."""
-    cell.box(tech.METAL1, ground[0], y, ground[2], ground[3])
-    low, high = snap(y + ROUTE[0]), snap(y + ROUTE[1])
-    cell.box(tech.METAL1, node[0], node[1], node[2], high)
-    stack(cell, node[0], low, node[2], high, 1, 4)
-    return (node[0], low, node[2], high)

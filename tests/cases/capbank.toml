@@ -37,9 +37,14 @@ switch_fingers = 2.5
 says = "switch finger count 2.5"
 
 [[refused]]
-name = "switch row wider than the room beside the TUNE lines"
-switch_fingers = 30
-says = "a switch of 30 fingers .* leaves no room"
+name = "switch row taller than the slot"
+switch_fingers = 18
+says = "a switch of 18 fingers .* does not fit in a slot"
+
+[[refused]]
+name = "switch finger just longer than the room between the TUNE lines"
+switch_w = 18.66
+says = "a switch finger of 18.66 um does not fit between the TUNE lines"
 
 [[refused]]
 name = "switch finger too short for both straps"
@@ -62,6 +67,16 @@ path_segments = 15
 says = "15 path segments: the count must be even"
 
 [[refused]]
+name = "DC path just longer than a slot"
+path_l = 20.785
+says = "a DC path of 22.005 um does not fit across a slot of 22.4 um"
+
+[[refused]]
+name = "DC path of more segments than a slot is high"
+path_segments = 12
+says = "a DC path of 12 segments .* does not fit in a slot"
+
+[[refused]]
 name = "ring margin under EXTB.c and pSD.c1"
 ring_margin = 0.335
 says = "ring margin 0.335 um must be on the grid and at least 0.34 um"
@@ -74,3 +89,10 @@ switch_l = 0.13
 path_l = 0.5
 path_segments = 2
 ring_margin = 0.34
+
+[[built]]
+name = "longest finger, tallest row and longest DC path"
+switch_fingers = 16
+switch_w = 18.655
+path_l = 20.78
+path_segments = 10
