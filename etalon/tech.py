@@ -42,6 +42,8 @@ TOPMETAL1_TEXT = (126, 25)
 NWELL = (31, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+SUBSTRATE = (40, 0)
 TEXT = (63, 0)
 PR_BOUNDARY = (189, 4)
 
@@ -118,7 +120,8 @@ SAL_D = 0.20                    # min space to unrelated Activ or GatPoly
 SAL_E = 0.20                    # min space to Cont
 
 # RPPD, Section 6.3
-# The body is GatPoly under SalBlock and pSD. The kit's LVS and Magic also want EXTBlock over it.
+# The body is GatPoly under SalBlock and pSD. The kit's LVS and Magic also want EXTBlock over it,
+# and the kit's LVS finds the device only under PolyRes.
 RPPD_A = 0.50                   # min GatPoly width
 RPPD_B = 0.18                   # min pSD enclosure of GatPoly
 RPPD_C = 0.20                   # SalBlock space to Cont, min and max
@@ -158,6 +161,7 @@ NMOS_LV = "sg13_lv_nmos"
 PMOS_LV = "sg13_lv_pmos"
 W_MIN_KIT = 0.15                # the lv models' wmin and rule Act.a
 RPPD = "rppd"
+PTAP = "ptap1"                  # substrate tie, seen by the kit's LVS only
 CMIM = "cap_cmim"
 CMIM_AREA = 1.5                 # fF/um2, cap_carea of the typical corner
 CMIM_PERIMETER = 0.04           # fF/um, CJSW of cmim_core

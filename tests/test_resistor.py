@@ -89,6 +89,25 @@ def test_box_holds_everything_and_terminals_sit_at_the_ends(segments):
     assert drawn.plus in [pytest.approx(b) for b in boxes]
 
 
+@pytest.mark.parametrize("segments", [1, 4])
+def test_polyres_covers_each_body_alone(segments):
+    cell = Cell("top", ["A", "B"], "tests")
+    resistor.draw(cell, 0.0, 0.0, 0.5, 3.0, segments, "A", "B")
+
+    def boxes(spec):
+        return sorted((s.box.left, s.box.bottom, s.box.right, s.box.top) for s in cell.top.shapes(cell.layer(spec)).each())
+
+    polyres = boxes(tech.POLYRES)
+    salblock = boxes(tech.SALBLOCK)[0]
+    poly = boxes(tech.GATPOLY)
+    assert len(polyres) == segments
+    for marker, strip in zip(polyres, poly):
+        assert (marker[0], marker[2]) == (strip[0], strip[2])
+        assert (marker[1], marker[3]) == (salblock[1], salblock[3])
+        assert (marker[3] - marker[1]) * tech.DBU == pytest.approx(3.0)
+        assert strip[1] < marker[1] and strip[3] > marker[3]
+
+
 def test_netlist_lines():
     cell = Cell("top", ["A", "B", "SUB"], "tests")
     resistor.draw(cell, 0.0, 0.0, 0.5, 4.65, 3, "A", "B", body="SUB", name="bias")

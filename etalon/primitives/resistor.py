@@ -78,6 +78,11 @@ def draw(cell, x0, y0, w, l, segments, plus, minus, body="VSS", name="R"):
     for x in lefts:
         cell.box(tech.GATPOLY, x, snap(y0 + END), snap(x + w), snap(y1 - END))
 
+    # The kit's LVS takes each PolyRes shape as one device and measures it from the edges
+    # where the heads leave it, so every segment gets its own marker over the body alone.
+    for x in lefts:
+        cell.box(tech.POLYRES, x, body_y0, snap(x + w), body_y1)
+
     # HEADS
     low_cont = snap(body_y0 - tech.RPPD_C - tech.CNT_A)
     high_cont = snap(body_y1 + tech.RPPD_C)
