@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tile.toml
 
-.PHONY: all build netlists checks test signoff figures clean
+.PHONY: all build netlists checks kit-lvs test signoff figures clean
 
 all: signoff
 
@@ -17,11 +17,12 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# Layouts go to build/gds. The netlists go to build/netlist, so that signoff's
+# Layouts go to build/gds. The SPICE and CDL netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
 CELLS := quad guard_ring rbias mim mim_couple mim_tank mirror capbank bias
 SCHEMATICS := doubler          # netlist only until the stage is laid out
-BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
+NETLISTS := $(foreach cell,$(CELLS) $(SCHEMATICS),build/netlist/$(cell).spice build/netlist/$(cell).cdl)
+BUILT := $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 
 $(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py etalon/primitives/*.py etalon/blocks/*.py) $(wildcard design/*.toml)
 	$(PY) -m etalon.build --netlists build/netlist
@@ -43,6 +44,14 @@ checks: build
 	$(PY) -m etalon.checks.rbody build/gds/capbank.gds build/netlist/capbank.spice
 	$(PY) -m etalon.checks.rbody build/gds/bias.gds build/netlist/bias.spice
 
+# The kit's KLayout LVS deck on every drawn cell against its CDL view, one run folder each
+# under build/kit-lvs. The kit's script runs under the kit's own Python.
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+kit-lvs: build
+	$(PY) -m etalon.checks.kitlvs
+
 # Analysis plots, committed under doc/figures
 $(VENV)/plot-installed: $(VENV)/installed
 	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
@@ -57,6 +66,7 @@ signoff: build
 test: build
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory checks
+	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 

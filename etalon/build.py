@@ -22,7 +22,7 @@ GENERATORS = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m etalon.build",
-                                     description="Write build/gds/CELL.gds and the netlist of every cell.")
+                                     description="Write build/gds/CELL.gds and the SPICE and CDL netlists of every cell.")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--gds", default="build/gds", help="folder for the layouts")
     parser.add_argument("--netlists", default="netlist", help="folder for the netlists (default: the committed views)")
@@ -41,8 +41,9 @@ def main(argv=None):
         if cell.drawn:
             cell.write_gds(Path(args.gds) / f"{name}.gds")
         cell.write_spice(Path(args.netlists) / f"{name}.spice")
+        cell.write_cdl(Path(args.netlists) / f"{name}.cdl")
         views = f"{args.gds}/{name}.gds, " if cell.drawn else "netlist only, "
-        print(f"{name}: {views}{args.netlists}/{name}.spice")
+        print(f"{name}: {views}{args.netlists}/{name}.spice and .cdl")
     return 0
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from etalon import tech
-from etalon.netlist import Subckt, write
+from etalon.netlist import Subckt, write, write_cdl
 
 
 class Cell:
@@ -47,6 +47,10 @@ class Cell:
         self.top.shapes(self.layer(tech.TEXT_OF[metal])).insert(text)
         self.labels[net] = (metal, (x0, y0, x1, y1))
 
+    def text(self, spec, string, x, y):
+        """A text that is no port, such as a recognition label of the kit's LVS."""
+        self.top.shapes(self.layer(spec)).insert(kdb.Text(string, kdb.Trans(tech.dbu(x), tech.dbu(y))))
+
     def child(self, name):
         return self.layout.create_cell(name)
 
@@ -72,3 +76,6 @@ class Cell:
 
     def write_spice(self, path):
         write(path, [*self.parts, self.subckt], self.source)
+
+    def write_cdl(self, path):
+        write_cdl(path, [*self.parts, self.subckt], self.source)

@@ -49,3 +49,28 @@ def test_quad_devices_read_back_from_gds(built):
 def test_guard_ring_has_no_gate(built):
     gds, _ = built["guard_ring"]
     assert Nets(read_top(gds)).fingers() == []
+
+
+def test_guard_ring_marks_one_substrate_tie(built):
+    gds, spice = built["guard_ring"]
+    assert netlist.read(spice)["guard_ring"].elements == []
+    cdl = [line for line in spice.with_suffix(".cdl").read_text().splitlines() if line and line[0] not in "*."]
+    assert len(cdl) == 1 and cdl[0].split()[:4] == ["RTIE", "VSS", "sub!", tech.PTAP]
+
+    top = gdstk.read_gds(str(gds)).top_level()[0]
+    def region(spec):
+        return gdstk.boolean([p for p in top.polygons if (p.layer, p.datatype) == spec], [], "or")
+    substrate, activ = region(tech.SUBSTRATE), region(tech.ACTIV)
+    assert not gdstk.boolean(substrate, activ, "xor")
+    area = sum(p.area() for p in activ)
+    params = dict(word.split("=") for word in cdl[0].split()[4:])
+    assert netlist.spice_number(params["A"]) * 1e12 == pytest.approx(area)
+    texts = [label for label in top.labels if (label.layer, label.texttype) == tech.TEXT]
+    assert [label.text for label in texts] == ["sub!"]
+    assert any(p.contain(texts[0].origin) for p in substrate)
+
+
+@pytest.mark.parametrize("name", ["quad", "rbias", "mim", "mirror", "capbank", "bias"])
+def test_no_other_cell_marks_a_tie(built, name):
+    top = gdstk.read_gds(str(built[name][0])).top_level()[0]
+    assert not [p for p in top.get_polygons() if (p.layer, p.datatype) == tech.SUBSTRATE]

@@ -73,12 +73,32 @@ def load(path="design/guard_ring.toml"):
     return tomllib.loads(Path(path).read_text())
 
 
+def mark_tie(cell, inner, outer, name="TIE"):
+    """Mark a ring drawn by draw as one ptap1 for the kit's LVS, and list it in the CDL view.
+
+    Substrate over the ring's Activ and a sub! text inside it are what the kit's ptap1 PCell
+    draws. The deck then extracts the whole ring as one tie from VSS to the substrate, with
+    the area and perimeter of the ring's Activ."""
+    x0, y0, x1, y1 = inner
+    X0, Y0, X1, Y1 = outer
+    for band in ((X0, Y0, X1, y0), (X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)):
+        cell.box(tech.SUBSTRATE, *band)
+    cell.text(tech.TEXT, "sub!", snap((X0 + X1) / 2), snap((Y0 + y0) / 2))
+    area = (X1 - X0) * (Y1 - Y0) - (x1 - x0) * (y1 - y0)
+    perimeter = 2 * (X1 - X0 + Y1 - Y0) + 2 * (x1 - x0 + y1 - y0)
+    cell.subckt.tap(name, "VSS", "sub!", tech.PTAP, area, perimeter)
+
+
 def build(params=None, source="design/guard_ring.toml"):
     params = params if params is not None else load(source)
     width = float(params["width"])
-    inner_w, inner_h = float(params["inner_width"]), float(params["inner_height"])
+    inner = (0.0, 0.0, snap(float(params["inner_width"])), snap(float(params["inner_height"])))
     cell = Cell("guard_ring", ["VSS"], source)
-    outer = draw(cell, (0.0, 0.0, snap(inner_w), snap(inner_h)), width)
+    outer = draw(cell, inner, width)
+
+    # The lone ring holds no other device, and the kit's LVS fails a cell with none.
+    mark_tie(cell, inner, outer)
+
     x0, y0, _, _ = outer
     cell.label("VSS", tech.METAL1, x0, y0, snap(x0 + width), snap(y0 + width))
     return cell

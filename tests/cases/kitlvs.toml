@@ -1,0 +1,25 @@
+# Edits to a built cell's CDL view before the kit's LVS. Each edit replaces its old text,
+# which must occur exactly once, by the new.
+
+[[case]]
+name = "mim as built"
+cell = "mim"
+expect = "match"
+
+[[case]]
+name = "mim one grid step wider"
+cell = "mim"
+edits = [["w=7.4u", "w=7.405u"]]
+expect = "mismatch"
+
+[[case]]
+name = "mim port renamed"
+cell = "mim"
+edits = [[".SUBCKT mim PLUS MINUS", ".SUBCKT mim TOP MINUS"], ["C1 PLUS MINUS", "C1 TOP MINUS"]]
+expect = "mismatch"
+
+[[case]]
+name = "rbias one segment one grid step longer"
+cell = "rbias"
+edits = [["RR2 R_2 R_3 VSS rppd w=0.5u l=4.65u", "RR2 R_2 R_3 VSS rppd w=0.5u l=4.655u"]]
+expect = "mismatch"
