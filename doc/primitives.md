@@ -39,6 +39,16 @@ EXTB.c (0.31 um from EXTBlock to pSD) out of play inside the resistor. Neighbour
 0.18 um apart (Gat.b and M1.b). Rule Rppd.d asks for the EXTBlock, and Magic also recognises
 rppd only under it.
 
+Each segment also has a PolyRes box (128/0) over its body alone, as wide as the poly and
+between the SalBlock edges, where the kit's rppd PCell places it. The kit's KLayout LVS finds an
+rppd only where PolyRes and EXTBlock overlap the body. It takes each PolyRes shape as one device
+and measures l between the edges where the heads leave it. One box over all segments would give
+a single device with 8 terminals, and a box over the whole poly would measure 5.15 um and cut the
+heads off their contacts (DR-17). Magic finds rppd with or without PolyRes. With the marker in
+place, `signoff run signoff/tile.toml --only drc,lvs,pex` on commit 37bf240 passed DRC and
+extraction of all nine drawn cells and LVS of all but the lone guard ring, whose LVS stays on
+its 'tool:' row as before.
+
 Other generators call
 
     draw(cell, x0, y0, w, l, segments, plus, minus, body="VSS", name="R") -> Drawn
@@ -387,3 +397,82 @@ corner, so the fault entry is caught by capbank_step in the same run.
   area reads 0.18 and a missing series MIM about 1.
 - The bench's figures are tested on an ideal stand-in bank, with the least step early and late
   and the worst loss at code 0 and at code 15.
+
+## Netlist views and the kit's LVS
+
+Every cell has two netlist views, written by `python -m etalon.build` from the same subcircuit:
+`netlist/CELL.spice` for ngspice and signoff, and `netlist/CELL.cdl` for the kit's KLayout LVS
+deck. signoff's [[rebuilt]] check compares both with the rebuilt views in `build/netlist`. The
+CDL view writes each kit device under its own letter, with the parameters of the SPICE view:
+
+| device | SPICE view | CDL view |
+|---|---|---|
+| sg13_lv_nmos | `XM1 D G S B sg13_lv_nmos w=.. l=.. ng=..` | `M1 D G S B sg13_lv_nmos w=.. l=.. ng=..` |
+| rppd | `XRR0 A B VSS rppd w=.. l=.. b=0` | `RR0 A B VSS rppd w=.. l=.. b=0` |
+| cap_cmim | `XC1 P M cap_cmim w=.. l=..` | `C1 P M cap_cmim w=.. l=..` |
+| ptap1 | none | `RTIE VSS sub! ptap1 A=..p P=..u` |
+| own cell | `XB0_0 .. capbank_unit` | `XB0_0 .. / capbank_unit` |
+
+The third terminal of an rppd is the substrate under it, which the deck joins to the p-well, so
+it is VSS in every cell that sits in a ring. Two rules of the deck shape the view:
+
+- The deck removes a device whose terminals all sit on one net from the layout side only. Such a
+  device (the bank's dummy MIMs, both plates on VSS) stays in the CDL view as a comment line
+  starting with `* shorted:`, or the bank could never match.
+- A ptap1 is a device to the deck and a wire to ngspice and to signoff. Only the lone guard ring
+  cell marks its ring as one, with Substrate (40/0) over the ring's Activ and a `sub!` text
+  inside it, as the kit's ptap1 PCell does. Its CDL view lists the tie from VSS to the substrate
+  with the ring's area and perimeter (25.44 um2 and 84.8 um). Its SPICE view holds no device,
+  so signoff's LVS of the ring stays on its 'tool:' row. Rings that other cells draw around
+  their devices carry no marker, and the deck reads them as plain substrate contacts.
+
+The stage is a netlist only until it is laid out. Its CDL view, like its SPICE view, holds the
+stage's own subcircuit and names the cells' subcircuits without repeating them.
+
+### make kit-lvs
+
+`python -m etalon.checks.kitlvs`, which `make kit-lvs` and `make test` run, calls the kit's
+`run_lvs.py` under `$PYTHON_EXE` on every drawn cell of `etalon.build`, each with its GDS from
+`build/gds` and its CDL view from `build/netlist`, in a run folder of its own under
+`build/kit-lvs/CELL`. The options are:
+
+- Flat mode. The markers that the deck needs (PolyRes, Substrate, the MIM and its plates) are
+  spread over parent and child cells, and the deck's alignment flattens the schematic's own
+  subcircuits into the top to match.
+- No series or parallel combination of resistors (`--no_series_res --no_parallel_res`), so each
+  rppd segment is compared with its own w and l. MOS fingers are still combined, so a device of
+  ng fingers matches its total width.
+- Strict top-level ports and no implicit nets, the deck's defaults, so every port must be
+  labelled in the layout.
+
+A cell passes only when the deck's log holds exactly one verdict line and it reads "Netlists
+match", the log names the CDL view given, and the `.lvsdb` report pairs every circuit, net,
+device and pin. A missing GDS or CDL view, a layout of more than 1,000,000 shapes (flat count), a
+crash, a run over 600 CPU s, or a log without a verdict line fails the cell. A cell can be
+excused by a row `kit_lvs:CELL` in `signoff/pending` whose reason starts with 'tool:'. Such a
+cell passes while it does not match, and fails the step as soon as it matches, so the row must
+then go. No cell has such a row now.
+
+The run of `make kit-lvs` on commit 37bf240 (9 cells, machine shared with other runs):
+
+| cell | verdict | wall time | CPU time |
+|---|---|---|---|
+| quad | match | 4.6 s | 4.2 s |
+| guard_ring | match | 3.5 s | 3.3 s |
+| rbias | match | 3.6 s | 3.5 s |
+| mim | match | 3.4 s | 3.2 s |
+| mim_couple | match | 3.5 s | 3.5 s |
+| mirror | match | 4.8 s | 4.7 s |
+| mim_tank | match | 3.4 s | 3.4 s |
+| capbank | match | 4.6 s | 4.4 s |
+| bias | match | 3.4 s | 3.2 s |
+
+That is 35.0 s and 0.56 core-minutes in all. About 3 s of each run is the deck's fixed cost, so
+the mirror (57,038 shapes) takes little more than the unit MIM (71 shapes). `tests/test_kitlvs.py`
+runs the deck to the end 8 times on mim and rbias, and twice more until a limit stops it, in
+about 36 s. It holds that a device one grid step
+wider, a segment one grid step longer and a renamed port fail, that rbias extracts exactly its
+four rppd segments with w = 0.5 um and l = 4.65 um in one chain, that a missing GDS, CDL view or
+kit and a run past the CPU or wall limit fail, that a run folder without a verdict line or with
+a report that disagrees with the log fails, and that a cell on a tool row fails once it matches.
+
