@@ -19,11 +19,13 @@ are under `doc/`. Everything else stands in `signoff/pending`.
 On a fresh clone:
 
     make          # installs the Python packages in build/venv, builds every cell, runs signoff
-    make test     # the same build, the unit tests, our own layout checks, signoff, the pending list
+    make test     # the same build, the unit tests, our own layout checks, the kit's LVS, signoff, the pending list
 
 Other targets: `make netlists` rewrites the committed views under `netlist/` after a change of a
-generator or of `design/*.toml`, `make checks` runs our own layout checks alone, and
-`make figures` redraws the plots under `doc/figures/` (it adds matplotlib to the venv).
+generator or of `design/*.toml`, `make checks` runs our own layout checks alone,
+`make kit-lvs` runs the kit's KLayout LVS deck on every drawn cell against its CDL view (under
+`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), and `make figures` redraws the plots under
+`doc/figures/` (it adds matplotlib to the venv).
 
 The build needs Python 3.11 or newer with `venv`, and the packages of `pyproject.toml` from PyPI
 (klayout, gdstk, numpy, scipy, spicelib, pytest, and matplotlib for the figures), which are all
@@ -46,12 +48,12 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | etalon/ | the core: tech (layers and rules), netlist writer, cell object, `python -m etalon.build` |
 | etalon/primitives/ | mos rows, quad, guard_ring, resistor, mim, mirror, capbank, each drawing its layout and writing its netlist |
 | etalon/blocks/ | the stage and its bias cell, built from the primitives; the ROM will follow |
-| etalon/checks/ | our own layout checks: gate centroid of the quad, guard ring closure, rppd body sizes |
+| etalon/checks/ | our own layout checks: gate centroid of the quad, guard ring closure, rppd body sizes, the kit's LVS runner |
 | etalon/analysis/ | conduction-angle currents and efficiencies, network loss, the stage budget, the deck runner, figures |
 | etalon/measure/ | the stage benches' figures from the waveforms each deck writes (tones, resonance), run by signoff after each deck |
 | benches/ | ngspice decks with control scripts; probes/ holds one-off decks of the design review |
 | design/ | block parameters, one file per block |
-| netlist/ | generated SPICE views, committed and compared by signoff with the rebuilt ones |
+| netlist/ | generated SPICE and CDL views, committed and compared by signoff with the rebuilt ones |
 | signoff/ | tile.toml, the locked tile.limits.toml and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs they are built from, tests/faults the deliberate test bugs |
 | doc/ | design notes and the design review table |
