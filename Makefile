@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tile.toml
 
-.PHONY: all build netlists checks test signoff figures clean
+.PHONY: all build netlists checks test signoff figures probe-extracted probe-levers clean
 
 all: signoff
 
@@ -59,6 +59,23 @@ test: build
 	$(MAKE) --no-print-directory checks
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# The stage schematic with every cell extracted, outside CI. Each run keeps its folder under
+# build/probes, and each target extracts the cells again first.
+PROBE := $(PY) benches/probes/extracted_stage.py
+EXTRACT_STAGE_CELLS = $(SIGNOFF) extract $(CONFIG) $$($(PROBE) cells)
+
+probe-extracted: build
+	$(EXTRACT_STAGE_CELLS)
+	$(PROBE) tune --corners slow tt fast
+	$(PROBE) time --corner tt --step 10p
+
+probe-levers: build
+	$(EXTRACT_STAGE_CELLS)
+	$(PROBE) settle drive
+	$(PROBE) settle ripple
+	$(PROBE) step ripple --steps 10p 20p
+	$(PROBE) points
 
 clean:
 	rm -rf build
