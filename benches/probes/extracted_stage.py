@@ -359,6 +359,23 @@ def shortest(rows, limit):
     return found
 
 
+# COMPARISONS
+
+def agreement(records, figure, limit):
+    """Each run's figure against the first run's."""
+    reference = records[0]["figures"][figure]
+    rows = []
+    for record in records:
+        difference = abs(record["figures"][figure] - reference)
+        rows.append({"step": record["step"], "value": record["figures"][figure], "difference": difference,
+                     "holds": difference <= limit})
+    return rows
+
+
+def worst_difference(figures, reference, names):
+    return max(abs(figures[name] - reference[name]) for name in names)
+
+
 # TABLES
 
 def show_times(records):
@@ -460,12 +477,9 @@ def command_step(args):
     text = cells_text(args)
     records = [simulate(args.bench, args.corner, text, args.limits, step) for step in args.steps]
     figure = LEVER_FIGURE[args.bench]
-    reference = records[0]["figures"][figure]
     print(f"{args.bench} at {args.corner}, {figure} against the {args.steps[0]} step, within {args.limit} dB")
-    for record in records:
-        difference = abs(record["figures"][figure] - reference)
-        verdict = "holds" if difference <= args.limit else "fails"
-        print(f"{record['step']:>5} {record['figures'][figure]:10.4f} {difference:8.4f} {verdict}")
+    for row in agreement(records, figure, args.limit):
+        print(f"{row['step']:>5} {row['value']:10.4f} {row['difference']:8.4f} {'holds' if row['holds'] else 'fails'}")
     print()
     show_times(records)
     show_figures(records)
@@ -484,7 +498,7 @@ def command_points(args):
     for record in records:
         figures = record["figures"]
         spacing = (SWEEP[1] - SWEEP[0]) / (record["points"] - 1) / 1e6
-        worst = max(abs(figures[name] - reference[name]) * 1e3 for name in codes)
+        worst = worst_difference(figures, reference, codes) * 1e3
         print(f"{record['points']:>6} {spacing:9g} {(figures['f_top_ghz'] - reference['f_top_ghz']) * 1e3:8.3f} "
               f"{(figures['f_bottom_ghz'] - reference['f_bottom_ghz']) * 1e3:8.3f} {worst:10.3f} "
               f"{figures['step_min_lsb'] - reference['step_min_lsb']:9.4f}")

@@ -1,0 +1,4 @@
+* inner, extracted by Magic
+.subckt inner PLUS MINUS
+X0 PLUS MINUS cap_cmim l=7u w=7u
+.ends inner
