@@ -171,7 +171,7 @@ def test_window_of_the_committed_benches():
 # LOGS
 
 def test_log_of_a_klu_run():
-    text = (CASES / "logs" / "klu.log").read_text()
+    text = (CASES / "logs" / "klu.txt").read_text()
     assert probe.check_log(text) == 61.412
     assert probe.printed(text, "idd_ma") == 10.283
 
@@ -184,12 +184,12 @@ def test_log_of_a_klu_run():
 ])
 def test_bad_log_fails(name, message):
     with pytest.raises(ValueError, match=message):
-        probe.check_log((CASES / "logs" / name).with_suffix(".log").read_text())
+        probe.check_log((CASES / "logs" / name).with_suffix(".txt").read_text())
 
 
 def test_figure_missing_from_the_log_fails():
     with pytest.raises(ValueError, match="iref_headroom_v is not printed"):
-        probe.printed((CASES / "logs" / "klu.log").read_text(), "iref_headroom_v")
+        probe.printed((CASES / "logs" / "klu.txt").read_text(), "iref_headroom_v")
 
 
 # SETTLING
