@@ -151,16 +151,23 @@ def test_tune_points():
     assert "ac lin 71 1.8g 3.2g" in probe.deck(text, "", "tt", points=71)
     with pytest.raises(ValueError, match="0 tran lines"):
         probe.deck(text, "", "tt", step="10p")
+    with pytest.raises(ValueError, match="0 'ac lin' lines"):
+        probe.deck((ROOT / "benches" / "drive.sp").read_text(), "", "tt", points=71)
 
 
 @pytest.mark.parametrize("points, holds", [(281, True), (141, True), (71, True), (29, True), (15, True),
                                            (100, False), (280, False), (1, False)])
 def test_tune_points_keep_the_target_on_a_point(points, holds):
+    _, low, high = probe.sweep((ROOT / "benches" / "tune.sp").read_text())
     if holds:
-        assert probe.check_points(points) == points
+        assert probe.check_points(points, low, high) == points
     else:
         with pytest.raises(ValueError, match="miss 2.4 GHz"):
-            probe.check_points(points)
+            probe.check_points(points, low, high)
+
+
+def test_sweep_of_the_tune_bench():
+    assert probe.sweep((ROOT / "benches" / "tune.sp").read_text()) == (281, 1.8e9, 3.2e9)
 
 
 def test_window_of_the_committed_benches():

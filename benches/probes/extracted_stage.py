@@ -34,9 +34,6 @@ ELEMENTS = "CDKLMRVX"
 # The figure that each transient lever compares
 LEVER_FIGURE = {"drive": "pout_dbm", "ripple": "spur_dbc"}
 
-# The tune bench's span, which must keep 2.4 GHz on a sweep point
-SWEEP = (1.8e9, 3.2e9)
-
 
 # CORNERS
 
@@ -192,9 +189,18 @@ def tran_window(text):
     return netlist.spice_number(stop), netlist.spice_number(start)
 
 
-def check_points(points):
-    """A point count of the tune sweep that keeps 2.4 GHz on a point."""
-    low, high = SWEEP
+def sweep(text):
+    """(points, low, high) of the deck's single linear AC sweep."""
+    found = AC.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} 'ac lin' lines in the deck, expected one")
+    _, points, span = found[0]
+    low, high = (netlist.spice_number(word) for word in span.split())
+    return int(points), low, high
+
+
+def check_points(points, low, high):
+    """A point count of the sweep that keeps 2.4 GHz on a point."""
     share = (resonance.TARGET - low) / (high - low) * (points - 1)
     if points < 2 or abs(share - round(share)) > 1e-6:
         raise ValueError(f"{points} points from {low / 1e9:g} to {high / 1e9:g} GHz miss 2.4 GHz")
@@ -212,9 +218,8 @@ def deck(text, header_text, note, step=None, stop=None, start=None, points=None)
             return f"{lead}{tstep} {stop or tstop} {start or tstart} {step or tmax}"
         body = TRAN.sub(retime, body)
     if points is not None:
-        check_points(points)
-        if len(AC.findall(body)) != 1:
-            raise ValueError("the deck has no single 'ac lin' line for the point count")
+        _, low, high = sweep(body)
+        check_points(points, low, high)
         body = AC.sub(lambda match: f"{match[1]}{points}{match[3]}", body)
     if body.count(".endc") != 1:
         raise ValueError("the deck has no single .endc")
@@ -262,8 +267,10 @@ def commit():
     return head + (" with changes" if dirty else "")
 
 
-def simulate(bench, corner_name, cells_text, limits=LIMITS, step=None, stop=None, start=None, points=None):
-    """One bench in its own folder under build/probes; returns its record with times and figures."""
+def simulate(bench, corner_name, cells_text, limits=LIMITS, step=None, stop=None, start=None, points=None,
+             whole=True):
+    """One bench in its own folder under build/probes; returns its record with times and figures.
+    With whole false the written window is not measured as one, and the caller cuts it up."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise ValueError("PDK_ROOT is not set")
@@ -297,7 +304,7 @@ def simulate(bench, corner_name, cells_text, limits=LIMITS, step=None, stop=None
         raise ValueError(f"ngspice exited {done.returncode}; see {folder / 'run.log'}")
     try:
         own = check_log(log_text)
-        figures = measure(bench, folder, log_text)
+        figures = measure(bench, folder, log_text) if whole else {}
     except ValueError as error:
         raise ValueError(f"{folder.relative_to(ROOT)}: {error}") from None
 
@@ -454,7 +461,7 @@ def command_settle(args):
     later = netlist.spice_number(args.later)
     end = max(settles) + later + length
     record = simulate(args.bench, args.corner, text, args.limits, args.step,
-                      stop=f"{end * 1e9:g}n", start=f"{min(settles) * 1e9:g}n")
+                      stop=f"{end * 1e9:g}n", start=f"{min(settles) * 1e9:g}n", whole=False)
     names = ["vd", "il", "vdd"] if args.bench == "drive" else ["vd"]
     columns = spectrum.read_waveforms(ROOT / record["folder"] / f"{args.bench}.dat", names)
     rows = settling(columns, args.bench, settles, later, length)
@@ -487,9 +494,10 @@ def command_step(args):
 
 def command_points(args):
     preamble(args)
-    text = cells_text(args)
+    _, low, high = sweep((BENCHES / "tune.sp").read_text())
     for points in args.points:
-        check_points(points)
+        check_points(points, low, high)
+    text = cells_text(args)
     records = [simulate("tune", args.corner, text, args.limits, points=points) for points in args.points]
     reference = records[0]["figures"]
     codes = [f"f_code{code}_ghz" for code in range(resonance.CODES)]
@@ -497,7 +505,7 @@ def command_points(args):
     print(f"{'points':>6} {'step MHz':>9} {'f_top':>8} {'f_bottom':>8} {'worst code':>10} {'step_min':>9}")
     for record in records:
         figures = record["figures"]
-        spacing = (SWEEP[1] - SWEEP[0]) / (record["points"] - 1) / 1e6
+        spacing = (high - low) / (record["points"] - 1) / 1e6
         worst = worst_difference(figures, reference, codes) * 1e3
         print(f"{record['points']:>6} {spacing:9g} {(figures['f_top_ghz'] - reference['f_top_ghz']) * 1e3:8.3f} "
               f"{(figures['f_bottom_ghz'] - reference['f_bottom_ghz']) * 1e3:8.3f} {worst:10.3f} "

@@ -24,6 +24,8 @@ On a fresh clone:
 Other targets: `make netlists` rewrites the committed views under `netlist/` after a change of a
 generator or of `design/*.toml`, `make checks` runs our own layout checks alone, and
 `make figures` redraws the plots under `doc/figures/` (it adds matplotlib to the venv).
+`make probe-extracted` and `make probe-levers` run the stage benches with every cell extracted,
+outside CI (design note Doubler stage, section Probe with every cell extracted).
 
 The build needs Python 3.11 or newer with `venv`, and the packages of `pyproject.toml` from PyPI
 (klayout, gdstk, numpy, scipy, spicelib, pytest, and matplotlib for the figures), which are all
@@ -49,7 +51,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | etalon/checks/ | our own layout checks: gate centroid of the quad, guard ring closure, rppd body sizes |
 | etalon/analysis/ | conduction-angle currents and efficiencies, network loss, the stage budget, the deck runner, figures |
 | etalon/measure/ | the stage benches' figures from the waveforms each deck writes (tones, resonance), run by signoff after each deck |
-| benches/ | ngspice decks with control scripts; probes/ holds one-off decks of the design review |
+| benches/ | ngspice decks with control scripts; probes/ holds one-off decks of the design review and the probe of the stage with every cell extracted |
 | design/ | block parameters, one file per block |
 | netlist/ | generated SPICE views, committed and compared by signoff with the rebuilt ones |
 | signoff/ | tile.toml, the locked tile.limits.toml and the pending list |

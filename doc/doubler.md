@@ -173,3 +173,44 @@ assumed 12 s of ngspice time for 60 ns of it. The schematic alone already takes 
 spur read 1.1 dB better than over later windows (57.6 dBc against 56.0 to 56.9 dBc at tt, probes
 of the schematic not kept in the repository). The extracted stage will be slower, so the budget
 is the main risk of the stage layout, together with the mirror's bench.
+
+## Probe with every cell extracted
+
+Until the stage is drawn, its benches run on the stage schematic with each cell's extracted
+netlist in place of its schematic. `benches/probes/extracted_stage.py` takes the subcircuit
+`doubler` from `netlist/doubler.spice` and every cell that it places from `build/extracted/`,
+where `signoff extract signoff/tile.toml CELL` writes each cell flat with the schematic's port
+order. The probe stops when a cell has no extraction, when an extraction is older than the
+cell's layout, when it is not one closed flat subcircuit of that cell, or when its ports are in
+another order than the schematic's.
+
+The committed decks of drive, ripple and tune run under a header that loads the kit's corner
+models as signoff does. The corner's supply, temperature and IREF are read from the locked
+limits file. The header adds `.options klu`, and a run fails unless ngspice reports KLU as its
+only solver. Transients take a 10 ps maximum step in place of the decks' 5 ps, and every run
+uses one ngspice thread. Each run has its own folder under `build/probes/` with its deck, cells,
+log, waveforms and `record.json`, which holds the commit, the times and the figures. The figures
+come from `etalon.measure` on the written tables, except idd_ma and iref_headroom_v, which the
+drive deck prints.
+
+| target | runs |
+|---|---|
+| `make probe-extracted` | extraction of the stage's cells, the tune bench at slow, tt and fast, then drive, ripple and tune at tt, each timed |
+| `make probe-levers` | the budget levers of DR-16 at tt, listed below |
+
+Neither target is part of `make test`. The time table gives each run's wall time, ngspice's own
+elapsed time (from `rusage all`, added at the end of the control section) and the CPU time of
+the ngspice process. The machine is shared, so the CPU time is the figure to compare.
+
+The levers are run as follows:
+- Settling: drive once to 100 ns and ripple once to 180 ns, then the figures over windows of the
+  deck's own length (20 ns and 100 ns) that start at 10, 20, 30 and 40 ns, each against the
+  window 40 ns later. The shortest settling is the first from which every longer one holds pout
+  (drive) or spur (ripple) within 0.05 dB.
+- Step: ripple at 20 ps against 10 ps, with the spur within 0.1 dB.
+- Tune points: 141, 71, 57 and 29 points against the deck's 281, with the change of f_top,
+  f_bottom, the worst code and step_min_lsb. A count must keep 2.4 GHz on a point.
+
+A single run can be started by hand, for example a short drive to check the set-up:
+
+    build/venv/bin/python benches/probes/extracted_stage.py time --benches drive --start 0 --stop 5n
