@@ -16,18 +16,19 @@ RS180 s180 in180 50
 RS270 s270 in270 50
 
 * TANK AND LOAD
-.param rloss={2*3.141592653589793*2.4g*2.5n/12}
-LP vdd tank_p 2.5n
+* 3.2 nH with the series loss of Q = 12 at 2.4 GHz, 2 pi f L / 12
+.param rloss={2*3.141592653589793*2.4g*3.2n/12}
+LP vdd tank_p 3.2n
 RLP tank_p outp {rloss}
-LN vdd tank_n 2.5n
+LN vdd tank_n 3.2n
 RLN tank_n outn {rloss}
 RLOAD outp outn 100
 
-* CODE 7, as in the drive bench
-VT0 tune0 0 {vdd}
-VT1 tune1 0 {vdd}
+* CODE 12, as in the drive bench
+VT0 tune0 0 0
+VT1 tune1 0 0
 VT2 tune2 0 {vdd}
-VT3 tune3 0 0
+VT3 tune3 0 {vdd}
 
 XDUT in0 in90 in180 in270 outp outn tune0 tune1 tune2 tune3 iref vdd 0 doubler
 

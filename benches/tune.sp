@@ -12,10 +12,11 @@ RS180 in180 0 50
 RS270 in270 0 50
 
 * TANK AND LOAD
-.param rloss={2*3.141592653589793*2.4g*2.5n/12}
-LP vdd tank_p 2.5n
+* 3.2 nH with the series loss of Q = 12 at 2.4 GHz, 2 pi f L / 12
+.param rloss={2*3.141592653589793*2.4g*3.2n/12}
+LP vdd tank_p 3.2n
 RLP tank_p outp {rloss}
-LN vdd tank_n 2.5n
+LN vdd tank_n 3.2n
 RLN tank_n outn {rloss}
 RLOAD outp outn 100
 

@@ -6,16 +6,16 @@ from etalon.analysis import budget, conduction
 
 
 def test_side_resistance_and_current_by_hand():
-    # Q w L = 12 * 2 pi * 2.4 GHz * 2.5 nH = 452.39 ohm, in parallel with 50 ohm
-    assert budget.side_resistance() == pytest.approx(50 * 452.389 / 502.389, rel=1e-5)
+    # Q w L = 12 * 2 pi * 2.4 GHz * 3.2 nH = 579.06 ohm, in parallel with 50 ohm
+    assert budget.side_resistance() == pytest.approx(50 * 579.058 / 629.058, rel=1e-5)
     # -3 dBm into 100 ohm: 0.3166 V peak differential, half on each side
     assert budget.side_swing(-3) == pytest.approx(math.sqrt(2 * 0.501187e-3 * 100) / 2, rel=1e-5)
-    assert budget.pair_current(-3) == pytest.approx(0.15831 / 45.021, rel=1e-3)
+    assert budget.pair_current(-3) == pytest.approx(0.15831 / 46.026, rel=1e-3)
 
 
 def test_quad_current_at_120_degrees_by_hand():
-    # I2/Imax 0.2757 and I0/Imax 0.2180 at 120 degrees, so the pair's 3.516 mA costs 2 x 2.780 mA
-    assert budget.quad_current(-3, 120) == pytest.approx(2 * 3.516e-3 * 0.21803 / 0.27566, rel=2e-3)
+    # I2/Imax 0.2757 and I0/Imax 0.2180 at 120 degrees, so the pair's 3.440 mA costs 2 x 2.720 mA
+    assert budget.quad_current(-3, 120) == pytest.approx(2 * 3.440e-3 * 0.21803 / 0.27566, rel=2e-3)
 
 
 @pytest.mark.parametrize("angle", [60.0, 141.0, 150.0, 300.0])
@@ -48,7 +48,7 @@ def test_garbled_input_stops(call):
 def test_cli_prints_the_budget(capsys):
     assert budget.main(["--simulated", "0.55", "10.0"]) == 0
     text = capsys.readouterr().out
-    assert "side resistance 45.02 ohm" in text and "about" in text
+    assert "side resistance 46.03 ohm" in text and "about" in text
     assert budget.main(["--simulated", "30", "1.0"]) == 1
 
 

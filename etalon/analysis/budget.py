@@ -5,7 +5,7 @@ import sys
 from etalon.analysis import conduction, network, number
 
 LOAD = 100.0             # ohm, differential
-INDUCTANCE = 2.5e-9      # H per side
+INDUCTANCE = 3.2e-9      # H per side (DR-13)
 Q = 12.0
 FREQUENCY = 2.4e9        # Hz, the output
 
