@@ -334,8 +334,8 @@ node of each bit reaches VSS through one rppd chain, so an off bit does not floa
 | parameter | value | description |
 |---|---|---|
 | order | 011333333332222 | bit of each unit, bottom to top; the units of a bit sit together |
-| switch_fingers, switch_w, switch_l | 28, 4.2 um, 0.13 um | switch of each unit, 117.6 um |
-| path_w, path_l, path_segments | 0.5 um, 5 um, 16 | rppd chain per node of a bit, 42.9 kohm |
+| switch_fingers, switch_w, switch_l | 8, 14.7 um, 0.13 um | switch of each unit, 117.6 um |
+| path_w, path_l, path_segments | 0.5 um, 20.6 um, 4 | rppd chain per node of a bit, 42.9 kohm |
 | unit | 7.4 by 7.4 um | [unit] of `design/mim.toml`, 83.32 fF by hand |
 
 The values live in `design/capbank.toml`. The generator stops with a ValueError for an order that
@@ -343,20 +343,32 @@ does not hold 1, 2, 4 and 8 units or splits a bit, an odd finger count, a switch
 room beside the TUNE lines, a finger too short for both straps, and sizes under the rules of the
 primitives that it uses.
 
+Magic extracts every finger and every rppd segment as its own device, and every one of them
+costs the extracted stage's benches time (DR-12). The bank was first drawn with 28 fingers of
+4.2 um in each switch and 16 segments of 5 um in each DC path, 420 PSP instances and 128 rppd in
+its extracted netlist. It is now drawn with 8 fingers of 14.7 um and 4 segments of 20.6 um, the
+same switch width and the same path resistance, and `signoff extract signoff/tile.toml capbank`
+on commit 3fc747c gives 120 PSP instances, 32 rppd, 102 MIMs (30 unit MIMs and 72 dummy MIMs),
+1320 wire resistors and 894 wire capacitors.
+
 ### Layout
 
 - The 15 units are one column of slots, with a ring of dummy slots around it (three columns of
   17 rows, 36 dummies). A dummy holds the same two MIMs with every plate on VSS. Its plates are
   joined on Metal5 and TopMetal1, and the dummies' top plates meet on TopMetal1 down the outer
   columns and across the end rows.
-- In each unit the switch row lies under the two MIMs. A Metal2 and Metal3 strap over its lower
-  half joins the A drains, and one over its upper half the B drains, 0.8 um apart. The plate on A
+- In each unit the switch row lies under both MIMs, its fingers running along x with a gate
+  strap at each end, so that the TUNE line on either side takes the gate and a finger's gate
+  resistance is a quarter of what one strap would leave. A Metal2 and Metal3 strap over the
+  left half of the fingers joins the A drains, and one over the right half the B drains, 0.8 um
+  apart. The plate on A
   reaches down past the A strap and the plate on B up past the B strap, each with two rows of
   Via4 and a Metal4 sheet over its own strap alone. Every fF between A and B counts twice in the
   off capacitance, so nothing of one node crosses the other's strap, and the drain strips are
   0.21 um wide instead of 0.26 um.
 - Metal4 links join the nodes of the units of one bit beside the switch row. The DC paths of a
-  bit sit under the dummies beside the bit's first unit, A on the left and B on the right.
+  bit lie across the dummy slots beside the bit's first unit, A on the left and B on the right,
+  above each dummy's tie stack; the dummy columns are 22.4 um wide to hold the 20.6 um segments.
 - Every slot has a p+ rail along its bottom, tied into the guard ring at both sides.
 
 ### Budget and hand estimate
@@ -386,27 +398,30 @@ The bench `benches/capbank.sp` drives the bank with 0.5 V AC in antiphase on eac
 2.4 GHz, with TUNE at VDD or 0 for each of the 16 codes. It prints each code's differential
 capacitance Im(Y)/w, each step over the mean step, the least step, the off capacitance (code 0),
 the span per side as a share of 1.76 pF, and the least parallel resistance per side, 1/(2 Re(Y)).
-The extracted figures are from `signoff run signoff/tile.toml` in `make test` on commit b84474d,
-and the schematic ones from `signoff sim signoff/tile.toml capbank --schematic` on the same tree.
+The extracted figures are from `signoff sim signoff/tile.toml capbank` on commit 3fc747c (the
+lean drawing, 17.8 s wall and 0.63 core-minutes for the five corners), and the schematic ones from
+`signoff sim signoff/tile.toml capbank --schematic` on the same tree.
 
-| corner | span, schematic | span, extracted | least step | off capacitance | Rp per side, schematic | Rp per side, extracted |
+| corner | span, schematic | span, extracted | least step, extracted | off capacitance, extracted | Rp per side, schematic | Rp per side, extracted |
 |---|---|---|---|---|---|---|
-| tt | 37.1 % | 28.3 % | 0.974 LSB | 400.7 fF | 13.9 kohm | 9.00 kohm |
-| slow | 42.1 % | 32.4 % | 0.976 LSB | 426.1 fF | 8.45 kohm | 5.80 kohm |
-| fast | 31.9 % | 24.1 % | 0.973 LSB | 375.8 fF | 18.8 kohm | 12.5 kohm |
-| sf_hot | 36.7 % | 28.0 % | 0.975 LSB | 403.2 fF | 10.3 kohm | 7.14 kohm |
-| fs_cold | 37.2 % | 28.4 % | 0.974 LSB | 399.6 fF | 16.2 kohm | 10.2 kohm |
+| tt | 36.3 % | 28.7 % | 0.962 LSB | 394.2 fF | 15.2 kohm | 10.1 kohm |
+| slow | 41.2 % | 32.8 % | 0.964 LSB | 419.6 fF | 9.20 kohm | 6.49 kohm |
+| fast | 31.2 % | 24.5 % | 0.959 LSB | 369.4 fF | 20.4 kohm | 13.9 kohm |
+| sf_hot | 35.9 % | 28.4 % | 0.962 LSB | 397.0 fF | 11.2 kohm | 7.97 kohm |
+| fs_cold | 36.4 % | 28.8 % | 0.962 LSB | 392.9 fF | 17.7 kohm | 11.5 kohm |
 
 The rows hold the span at 26 % at the typical MIM, 28.6 % at slow and 23.4 % at fast, every step
-at 0.5 LSB and the loss at 5.6 kohm per side. Every row passes, with 3.0 % of margin on the span
-at fast and 3.6 % on the loss at slow. Those two trade against each other through the switch's
-width: 4.0 um fingers read 24.2 % and 5.53 kohm, 4.3 um fingers 23.9 % and 6.13 kohm in the same
-flow. Extraction costs a quarter of the span, because the drain strips and straps couple A to B
-(about 20 fF a unit) and the wiring adds capacitance to the nodes.
+at 0.5 LSB and the loss at 5.6 kohm per side. Every row passes, with 4.7 % of margin on the span
+at fast and 16 % on the loss at slow. The first drawing (28 fingers of 4.2 um, commit b84474d)
+read 24.1 % and 5.80 kohm there: the wide fingers have fewer drain strips between A and B and
+less gate and strap wiring in series with the MIMs. The span and the loss still trade against
+each other through the switch's width. Extraction costs about a fifth of the span, because the
+straps couple A to B and the wiring adds capacitance to the nodes.
 
 With the deliberate test bug `tests/faults/cut_unit_cap.patch`, which leaves the last MSB unit
-out of both views, the least step falls to 0.044 LSB at slow and stays under 0.051 LSB at every
-corner, so the fault entry is caught by capbank_step in the same run.
+out of both views, the first drawing's least step fell to 0.044 LSB at slow and stayed under
+0.051 LSB at every corner (commit b84474d). The fault entry on the lean drawing is read in the
+whole signoff run of `make test` whose figures the design note of the stage cites.
 
 ### Checks
 
