@@ -476,6 +476,11 @@ def command_settle(args):
     found = shortest(rows, args.limit)
     print(f"shortest settling: {'none of those run' if found is None else f'{found * 1e9:g} ns'}")
     print()
+    # every figure of both windows, so that the lever's cost to the other figures is in the log
+    for row in rows:
+        for name, early in row["early"].items():
+            print(f"{row['settle'] * 1e9:9g} ns  {name:<14} {early:12.4f} {row['late'][name]:12.4f}")
+    print()
     show_times([record])
 
 
