@@ -7,7 +7,11 @@ worked each case by hand and with short schematic decks on the kit models. DR-8 
 from a second review that read the plan and the specification and simulated nothing. DR-9 has
 since been shown with a probe deck on the kit's models; DR-8 needs the stage and waits for it.
 DR-10 came from a later probe of the plan with an ideal tail. DR-11 was found when the stage's
-schematic first ran under drive. No limit of the specification was changed for any of them.
+schematic first ran under drive. DR-12 to DR-14 were found by a probe of the stage schematic with
+the cells' extracted netlists in place and by the kit's KLayout LVS deck, and DR-15 to DR-19 by a
+review of the revised plan that worked by hand and with short operating-point decks on the kit's
+models. No limit of the specification was changed for any of them; DR-13 changed the benches'
+inductance, which the architecture leaves to the bench.
 
 Where the covering test belongs to a block that is not built yet, the row names that block, and
 the block's row in ``signoff/pending`` carries the rule until it is built.
@@ -51,16 +55,17 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - The tune bench on the stage schematic at all five corners. The bank's off capacitance
        turned out larger than planned, so the fixed capacitor is 331 fF, not 0.7 pF. The signoff
        run of commit 707f289 read code 0 at 2.588 GHz at slow and code 15 at 2.310 GHz at fast.
+       DR-13 later centred the tank on the extracted cells with 3.2 nH and a 50 fF fixed MIM.
    * - DR-4
      - The first CI budget came to 352 core-minutes, about 176 minutes on two cores.
      - serious
      - The budget is kept in core-minutes, under 100 in all, transients use a 5 ps maximum
        step, and settling is fixed at the source (DR-2), not by longer runs.
      - The timed whole run of signoff written into the notes at each block and held against the
-       budget table of the architecture. For the stage schematic, the note Doubler stage (Run time) gives the
-       time of each bench: the three stage benches took 31.5 core-minutes on the schematic, and
-       60 ns of the schematic already takes 14.2 s, over the 12 s that the budget assumed for
-       the extracted stage. The whole make test took 70 core-minutes on 8 cores.
+       budget table of the architecture. The note Doubler stage (Run time) gives the time of each
+       bench: in ``.ci/run`` on commit ac5077d the three stage benches took 22.0 core-minutes on
+       the schematic and the whole run 28.5 core-minutes on 8 cores. The extracted stage's
+       budget follows DR-16.
    * - DR-5
      - Halving the 0 degree device from 10 to 5 fingers cannot be drawn in the common-centroid
        pattern, so the half_width fault would end in a generator error or an LVS short.
@@ -152,6 +157,96 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        within 0.1 % of its value over 140 to 160 ns (note Doubler stage, Bias). The ripple bench
        settles 40 ns, not 20 ns, because the spur still read 1.1 dB high after 20 ns. No bench
        of the mirror's own checks its settling.
+   * - DR-12
+     - The extracted cells as first drawn made the stage's benches about 100 times slower than
+       the schematic. The mirror held 1638 PSP instances and 12,705 resistors, the bank 420 and
+       2,286, and 5 ns of drive took 634 s with ngspice's default solver and 85 s with KLU.
+     - serious
+     - KLU for every simulation (``options = "klu"`` under [spice]), the mirror redrawn with one
+       reference finger and 200 output fingers of 16 um and its cascodes in 41 wide fingers,
+       the bank's switches in 8 fingers of 14.7 um and its DC paths in 4 segments of 20.6 um,
+       and a 10 ps maximum step on the extracted stage (the probe runs at 10 ps; the committed
+       decks keep 5 ps while they run on the schematic).
+     - ``signoff extract`` on commit f346c88: mirror 253 PSP instances and 2,596 resistors, bank
+       120 and 1,320, the stage's cells 457 in all. The probe with every cell extracted timed
+       drive, ripple and tune at tt (note Doubler stage, Bench times with every cell extracted).
+       The run of the extracted stage at 5 ps against 10 ps comes with the stage layout.
+   * - DR-13
+     - Extraction moved the tank down: with every cell extracted code 0 fell to 2.321 GHz at
+       slow and code 15 to 2.195 GHz at fast. A smaller fixed MIM alone cannot hold 3 % on both
+       sides of the extracted cells and keep the schematic's tune_bottom at fast, because the
+       schematic lacks the extracted bank's off capacitance and the quad's wiring.
+     - serious
+     - A design change: the benches' inductance goes from 2.5 nH to 3.2 nH, so the bank's span
+       is a larger share of the tank, and the fixed MIM from 14.8 um to 5.72 um square (50 fF).
+       The drive and ripple benches hold code 12, the schematic's nearest code at tt.
+     - The probe's tune command with every cell extracted on commit f346c88: code 0 at slow
+       2.514 GHz (+4.7 %), code 15 at fast 2.232 GHz (-7.0 %). ``signoff sim`` of tune on the
+       stage schematic: code 15 at fast 2.387 GHz, code 0 at slow 2.954 GHz. The extracted
+       stage comes with the stage layout, which re-centres the MIM on its own wiring.
+   * - DR-14
+     - The kit's KLayout LVS deck read our rppd as a wire, because PolyRes was not drawn, so
+       rbias, bias and capbank failed it while signoff's DRC and LVS passed.
+     - serious
+     - The resistor generator draws PolyRes over each body (DR-17), every cell has a CDL view
+       ``netlist/CELL.cdl``, and ``make kit-lvs`` runs the kit's deck on every drawn cell.
+     - ``make kit-lvs`` in ``make test``: all nine drawn cells match (run on commit 3fc747c,
+       35.7 s). ``tests/test_kitlvs.py`` holds that a device one grid step wider, a segment one
+       step longer, a renamed port, a missing GDS, a run folder without a verdict line and a
+       listed cell that matches fail. The stage waits for its layout in
+       ``unbuilt:check:kit_lvs``.
+   * - DR-15
+     - A mirror with wider output fingers than its reference misses its ratio by up to a
+       factor of 2, because the kit's current per micron changes by about 47 % between 2 um and
+       44 um fingers.
+     - serious
+     - Every matched finger of the mirror is 16 um by 1 um, and the ratio of 200 is set by the
+       count: 1 reference finger and 200 output fingers, with an off finger beside the
+       reference and dummies at the row ends.
+     - The mirror's rows at every corner on its extraction (ratio within -1.76 to +1.84 %,
+       spread 1.18 %, IREF headroom 0.731 V at slow, ``signoff sim`` on commit 2a7ba5f), and
+       ``tests/test_mirror.py``, which reads every finger on IREF back from the GDS with gdstk
+       (201 matched and 10 dummies) at one width, the off finger at the same size, and counts
+       1 to 200 by the drain nets.
+   * - DR-16
+     - The stage-bench times in the budget were below the plan's own probe: 70 to 113 s for
+       drive and 175 to 283 s for ripple from the probe's parts, against 60 s and 150 s.
+     - serious
+     - The three benches are timed with every cell extracted before the stage is drawn, the
+       budget is set from the worst run with 20 % of margin, and the levers are measured.
+     - The probe's times at tt (drive 77.0 to 84.7 s, ripple 159 to 200 s, tune 35 to 47 s)
+       and levers (drive settling 10 ns, ripple at 20 ps, tune at 57 points) in the note Doubler
+       stage (Budget): 298 core-minutes for the three benches as committed, 164 with the
+       levers. The ripple spur holds 0.05 dB with no settling up to 40 ns, which the stage
+       layout has to answer. The timed whole run with the extracted stage comes with it.
+   * - DR-17
+     - PolyRes over the whole resistor box gives the kit's deck one device with 8 ports, and
+       PolyRes over each segment's whole poly gives segments of 5.15 um, not 4.65 um, with
+       their heads off their contacts.
+     - moderate
+     - PolyRes over each segment's body only, where the kit's rppd PCell places it (read, not
+       copied).
+     - ``tests/test_kitlvs.py`` runs the kit's deck on rbias and holds that it extracts exactly
+       the four segments of the netlist, each w = 0.5 um and l = 4.65 um, in one chain with
+       every body on VSS; ``make kit-lvs`` on rbias, bias and capbank.
+   * - DR-18
+     - The lone guard ring holds no device, so the kit's deck would fail it on every run of
+       the step.
+     - moderate
+     - The ring carries Substrate (40/0) and a ``sub!`` text, as the kit's ptap1 PCell draws
+       it, and its CDL view lists one ptap1 from VSS to the substrate. ``make kit-lvs`` also
+       reads ``kit_lvs:CELL`` rows with a 'tool:' reason and fails a listed cell that matches;
+       no cell needs one now. signoff's own LVS of the ring stays on its 'tool:' row.
+     - ``make kit-lvs``: guard_ring matches. ``tests/test_kitlvs.py`` holds that a listed cell
+       that matches fails the step and that a row without a 'tool:' reason fails.
+   * - DR-19
+     - The drain efficiency at slow may fall to about 7.9 % after extraction, under the
+       stretch row's 8 %.
+     - moderate
+     - None in this issue; the row is stretch and gates nothing. Power regained at slow (a short
+       OUTP and OUTN route, the tank re-centred) counts twice.
+     - drain_efficiency on the extracted stage at every corner, with the stage layout. At tt the
+       probe with every cell extracted read 9.29 % on the detuned code 12.
 
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the

@@ -5,8 +5,8 @@ quad) take the four phases on their gates, and their drains are paired, 0 and 18
 OUTP and 90 and 270 degrees on OUTN. The fundamental cancels inside each pair, and the two pairs'
 second harmonics leave in antiphase as a differential output. The quad's sources meet on SRC,
 where the tail mirror sinks 200 IREF, so the average current is set by the chip's bias generator
-and the conduction angle follows from the drive. The tank is the bench's inductor at each
-output with a fixed MIM, the drains and the 4-bit bank between OUTP and OUTN.
+and the conduction angle follows from the drive. The tank is the bench's inductor of 3.2 nH at
+each output with a fixed MIM, the drains and the 4-bit bank between OUTP and OUTN.
 
 So far the stage is a netlist of the tile's own cells (`etalon/blocks/doubler.py`, written to
 `netlist/doubler.spice`). Every cell it places is laid out and signed off on its own, and the
@@ -34,7 +34,7 @@ extracted items wait in `signoff/pending`.
 | XR0 to XR270 | rbias | gate to GATE | 10 kohm |
 | XCSRC0, XCSRC1 | mim_couple | SRC to VSS | 4.0 pF in all |
 | XCGATE0 | mim_couple | GATE to VSS | 2.0 pF |
-| XCTANK | mim_tank | OUTP to OUTN | 14.8 um square, 331 fF |
+| XCTANK | mim_tank | OUTP to OUTN | 5.72 um square, 50.0 fF |
 | XBANK | capbank | OUTP, OUTN, TUNE0 to TUNE3 | 15 units of 83 fF pairs |
 
 The coupling capacitors put their top plate on the gate, so that the bottom plate's larger
@@ -87,73 +87,110 @@ divider keeps better still.
 
 `python -m etalon.analysis.budget` works the budget from the truncated-cosine series of
 `etalon.analysis.conduction`. Each side sees half the load in parallel with the inductor's
-loss, 50 ohm against Q w L = 452 ohm, so 45.0 ohm. -3 dBm into 100 ohm is 158 mV peak on each
-side, so each pair must give 3.52 mA at 2.4 GHz.
+loss, 50 ohm against Q w L = 579 ohm at 3.2 nH, so 46.0 ohm (45.0 ohm at the first 2.5 nH).
+-3 dBm into 100 ohm is 158 mV peak on each side, so each pair must give 3.44 mA at 2.4 GHz.
 
 | conduction angle | I2/I0 | quad current for -3 dBm |
 |---|---|---|
-| 120 degrees | 1.265 | 5.56 mA |
-| 150 degrees | 0.958 | 7.34 mA |
+| 120 degrees | 1.265 | 5.44 mA |
+| 150 degrees | 0.958 | 7.18 mA |
 
 Behind the reference paper's 75 % network (1.249 dB, `etalon.analysis.network`) the same power
-would cost 8.48 mA at 150 degrees. This release drives the 100 ohm load directly, so the
+would cost 8.29 mA at 150 degrees. This release drives the 100 ohm load directly, so the
 network's loss is not in the benches. With the tail at 10 mA the stage has room for both.
-The drive bench at tt gave +0.55 dBm at 10.07 mA of tail, which the series reads as I2/I0 = 1.05,
-a conduction angle of about 141 degrees. At slow the fixed code leaves the tank 4 % low, so the
-same reading (148 degrees) also holds the detuning and is not a conduction angle.
+At 2.5 nH the drive bench at tt gave +0.55 dBm at 10.07 mA of tail (commit 707f289), which the
+series read as I2/I0 = 1.05, a conduction angle of about 141 degrees. At 3.2 nH it gave +0.75 dBm
+(commit ac5077d); with the tail taken as 10.1 mA (10.33 mA of supply less IREF and about 0.18 mA
+of divider, estimated, not read from a run) the series reads the same 141 degrees. At slow the
+fixed code leaves the tank low, so a reading there holds the detuning and is not a conduction
+angle.
 
 ## Tuning
 
-The tank needs 1.76 pF per side at 2.4 GHz with 2.5 nH. The bank alone is 376 to 426 fF
-differential when off (the bank's extracted bench, signoff run of commit b84474d), 0.8 pF per side, far more than the 0.7 pF fixed
-capacitor of the architecture leaves room for. The fixed MIM is therefore 14.8 um square
-(331 fF differential, 0.66 pF per side). It was sized so that code 0 stays above 2.4 GHz at
-slow and code 15 below it at fast with margin on both sides, and with more margin at the top,
-because the stage's wiring will add capacitance that does not scale with the MIM corner.
-
 The tune bench injects 1 A between OUTN and OUTP with the inductors and the load on, sweeps 1.8
 to 3.2 GHz in 5 MHz steps for each code, and `etalon.measure.resonance` takes the zero-phase
-frequency of V(OUTP) - V(OUTN) and the capacitance Im(Y)/w at 2.4 GHz. Code 8 lies nearest
-2.4 GHz at tt (2.389 GHz), so the drive and ripple benches hold TUNE3 high. A unit test reruns
-the tune bench at tt and fails if the benches' code is not the nearest one.
+frequency of V(OUTP) - V(OUTN) and the capacitance Im(Y)/w at 2.4 GHz. A unit test reruns the
+tune bench at tt on the stage schematic and fails if the drive and ripple benches' code is not
+the nearest one to 2.4 GHz.
+
+The tank was first sized on the schematic: 2.5 nH, which needs 1.76 pF per side at 2.4 GHz, and
+a fixed MIM of 14.8 um square (331 fF differential). The probe with every cell extracted (below)
+moved code 0 from 2.574 to 2.321 GHz at slow and code 15 from 2.309 to 2.195 GHz at fast (DR-13).
+Extraction adds capacitance that the schematic does not hold: about 88 fF differential in the
+bank's off state (394 fF against 306 fF at tt) and about 150 fF per side in the quad's drains
+and wiring, read from a probe at tt with the quad's schematic in place of its extraction, which
+put code 0 at 2.501 GHz against 2.390 GHz with every cell extracted (run by hand, not kept).
+
+Shrinking the fixed MIM alone cannot hold both sides. The MIM corners move the fixed MIM by 10 %
+against the tank's other capacitance, which pulls code 0 down at slow and code 15 up at fast, and
+the schematic's tune_bottom at fast must still pass with far less capacitance than the extracted
+cells hold. A 12 um MIM at 2.5 nH would put the extracted code 0 at about 2.495 GHz at slow, but
+the schematic's code 15 at about 2.447 GHz at fast, over its limit. A larger inductance needs
+less capacitance for 2.4 GHz, so the bank's span is a larger share of the tank (architecture,
+Doubler stage). The stage therefore takes 3.2 nH in the drive, ripple and tune benches, a design
+change recorded as DR-13 in the design review table, and a fixed MIM of 5.72 um square (50.0 fF
+by hand). At 3.2 nH the tank needs 1.37 pF per side at 2.4 GHz. The bank's own rows keep their
+share of 1.76 pF, the tank of the first plan, as their reference.
+
+| netlist, commit | L | fixed MIM | code 0 at slow | code 15 at fast | centre code at tt |
+|---|---|---|---|---|---|
+| schematic, 3fc747c | 2.5 nH | 14.8 um | 2.574 GHz | 2.309 GHz | 7 |
+| every cell extracted, 3fc747c | 2.5 nH | 14.8 um | 2.321 GHz (-3.3 %) | 2.195 GHz (-8.5 %) | 0 |
+| schematic, f346c88 | 3.2 nH | 5.72 um | 2.954 GHz | 2.387 GHz (-0.55 %) | 12 |
+| every cell extracted, f346c88 | 3.2 nH | 5.72 um | 2.514 GHz (+4.7 %) | 2.232 GHz (-7.0 %) | 5 |
+
+The schematic figures are from `signoff sim signoff/tile.toml tune --schematic`, the extracted
+ones from the probe's tune command. On the cells extracted, code 0 at slow is 4.7 % above 2.4 GHz
+against the 3 % asked for, which leaves 1.7 % for the stage's own wiring, and code 15 at fast is
+7.0 % below. The schematic's code 15 at fast is 13 MHz (0.55 %) under its limit: that row is
+now the tightest of the stage, and it binds only until the stage is judged on its extraction.
+The drive and ripple benches hold code 12, the schematic's nearest code at tt (2.388 GHz). On
+the cells extracted code 12 sits at 2.214 GHz at tt and code 5 is nearest, so the stage layout
+picks the drive code again on its own extraction.
 
 ## Results
 
-From `make test` on commit 707f289 (its `signoff run signoff/tile.toml`, last line SIGNOFF
-OPEN), on the stage's schematic (the cells'
-netlists under `netlist/`). The benches are `benches/drive.sp` (40 ns to settle, then 24
-periods of 1.2 GHz), `benches/ripple.sp` (40 ns, then one 10 MHz period) and `benches/tune.sp`,
-with `etalon.measure.spectrum` taking the tones.
+From `.ci/run` on a clean clone of commit ac5077d (its `make test` and `signoff run
+signoff/tile.toml`, last line SIGNOFF OPEN), on the stage's schematic (the cells' netlists under
+`netlist/`), with 3.2 nH, the 5.72 um fixed MIM and code 12. The benches are `benches/drive.sp`
+(40 ns to settle, then 24 periods of 1.2 GHz), `benches/ripple.sp` (40 ns, then one 10 MHz
+period) and `benches/tune.sp`, with `etalon.measure.spectrum` taking the tones.
 
 | figure | tt | slow | fast | sf_hot | fs_cold | row |
 |---|---|---|---|---|---|---|
-| fund_rej_db | 98.0 | 96.9 | 100.0 | 98.3 | 98.0 | at least 25 |
-| pout_dbm | +0.55 | -0.56 | +1.15 | -0.54 | +1.23 | at least -3 |
-| idd_ma | 10.28 | 9.72 | 10.87 | 9.75 | 10.83 | at most 12 |
-| spur_dbc | 56.0 | 54.9 | 56.9 | 54.3 | 57.2 | at least 40 |
-| f_top_ghz | 2.670 | 2.588 | 2.759 | 2.674 | 2.665 | at least 2.4 |
-| f_bottom_ghz | 2.205 | 2.115 | 2.310 | 2.211 | 2.201 | at most 2.4 |
-| step_min_lsb | 0.988 | 0.989 | 0.987 | 0.988 | 0.988 | at least 0.5 |
-| iref_headroom_v | 0.791 | 0.661 | 0.933 | 0.687 | 0.909 | at least 0.3 |
-| drain_eff_pct | 9.41 | 8.53 | 9.33 | 8.55 | 9.51 | at least 8 (stretch) |
+| fund_rej_db | 97.3 | 94.9 | 98.9 | 95.7 | 97.4 | at least 25 |
+| pout_dbm | +0.75 | -0.33 | +1.38 | -0.33 | +1.43 | at least -3 |
+| idd_ma | 10.33 | 9.82 | 10.93 | 9.86 | 10.87 | at most 12 |
+| spur_dbc | 57.2 | 58.0 | 57.3 | 56.9 | 57.7 | at least 40 |
+| f_top_ghz | 3.017 | 2.954 | 3.080 | 3.023 | 3.007 | at least 2.4 |
+| f_bottom_ghz | 2.285 | 2.196 | 2.387 | 2.293 | 2.279 | at most 2.4 |
+| step_min_lsb | 0.989 | 0.990 | 0.988 | 0.989 | 0.989 | at least 0.5 |
+| iref_headroom_v | 0.861 | 0.737 | 0.997 | 0.760 | 0.976 | at least 0.3 |
+| drain_eff_pct | 9.80 | 8.90 | 9.77 | 8.88 | 9.92 | at least 8 (stretch) |
 
-The closest rows are tune_bottom at fast (2.310 GHz, 3.8 % under its limit), output power at
-slow (2.44 dB over) and supply current at fast (1.13 mA under). Over 40 mismatch samples at tt:
+The closest rows are tune_bottom at fast (2.387 GHz, 0.55 % under its limit, the price of
+centring the tank on the extracted cells), output power at slow (2.67 dB over) and supply current
+at fast (1.07 mA under). Over 40 mismatch samples at tt:
 
 | figure | least | greatest |
 |---|---|---|
-| fund_rej_db | 46.3 | 72.4 |
-| pout_dbm | +0.36 | +0.76 |
-| idd_ma | 9.98 | 10.62 |
-| spur_dbc | 55.8 | 56.2 |
-| f_top_ghz | 2.668 | 2.671 |
-| f_bottom_ghz | 2.204 | 2.206 |
-| step_min_lsb | 0.985 | 0.992 |
+| fund_rej_db | 45.2 | 70.4 |
+| pout_dbm | +0.61 | +0.93 |
+| idd_ma | 10.12 | 10.61 |
+| spur_dbc | 56.9 | 57.5 |
+| f_top_ghz | 3.015 | 3.018 |
+| f_bottom_ghz | 2.284 | 2.286 |
+| step_min_lsb | 0.986 | 0.991 |
 
 Mismatch costs the rejection most, because the pairs' cancellation is what the row measures,
-and it moves the supply current by the tail mirror's 2 % spread. The cut_unit_cap fault, which
-leaves one MSB unit out of the bank in both views, reads 0.032 LSB on tune_step at slow in the
-same run, so the row catches it.
+and it moves the supply current by the tail mirror's spread of about 1.2 %. The cut_unit_cap
+fault, which leaves one MSB unit out of the bank in both views, reads 0.030 LSB on tune_step at
+slow in the same run (0.030 to 0.035 LSB over the five corners), so the row catches it; the
+bank's own capbank_step reads 0.054 LSB at slow on the extracted bank.
+
+The 3.2 nH tank moved the schematic's figures little against the 2.5 nH tank of commit 707f289:
+pout +0.75 dBm against +0.55 dBm at tt and -0.33 against -0.56 dBm at slow. The larger Q w L
+accounts for 0.19 dB of it (46.0 ohm against 45.0 ohm on each side).
 
 The unit tests run the drive bench at tt and hold the fundamental 60 dB down in its first
 window (DR-2), and compare idd_ma with the branches of an operating point (the tail through the
@@ -161,18 +198,26 @@ inductors, the divider through a sense source, and IREF) within 2 %.
 
 ## Run time
 
-Per run, on the schematic, from the run folders of the same signoff run: drive 14.2 s on
-average (10.7 to 23.1 s), ripple 24.7 s (140 ns), tune 3.1 s. With five corners and 40 samples
-the three benches took 31.5 core-minutes, and the mirror's extracted bench, which now carries the
-bias cell, another 33.7. The whole `make test` took 10 min 21 s of wall time and 70 core-minutes
-on 8 cores, inside the architecture's 100 core-minutes.
+Per run, on the schematic, from the run folders of the same signoff run (each timed from the
+writing of its deck to the last write of its log): drive 8.7 s on average (17.0 s at most),
+ripple 18.1 s (21.0 s), tune 2.4 s (3.4 s). With five corners and 40 samples the three benches
+took 22.0 core-minutes, and the mirror's extracted bench, which carries the bias cell, another
+1.2. `.ci/run` on the clean clone took 6 min 16 s of wall time, of which `make test` 372 s, and
+1649.9 s of user and 59.3 s of system time under `/usr/bin/time`, 28.5 core-minutes on 8 cores.
+The same measure of `make test` on commit b133492, before this issue's cells, was 12 min 57 s and
+72.5 core-minutes, with other runs starting on the machine during it; the mirror's extracted
+bench was 33.7 of them.
 
-The architecture's budget gives drive and ripple 45 core-minutes on the extracted stage and
-assumed 12 s of ngspice time for 60 ns of it. The schematic alone already takes 14.2 s for
-60 ns, and the ripple bench runs 140 ns instead of 120 ns, because after 20 ns of settling the
-spur read 1.1 dB better than over later windows (57.6 dBc against 56.0 to 56.9 dBc at tt, probes
-of the schematic not kept in the repository). The extracted stage will be slower, so the budget
-is the main risk of the stage layout, together with the mirror's bench.
+The whole run with the extracted stage, from the budget of the probe below: the rest of today's
+run (28.5 less the 22.0 of the schematic's stage benches, so 6.5 core-minutes, 7.8 with 20 %),
+the three benches with their levers (163.6), the two stage faults on the extracted stage at
+five corners each (half_width on drive and cut_unit_cap on tune, 2 x 5 runs of 40 and 31 s with
+20 %, 7.1), one 5 ps drive run (about 2 core-minutes with 20 %), and the ROM and coexist at the
+architecture's estimate (30, not measured), come to about 210 core-minutes. The spec step of
+today's run kept 7.5 cores busy (22 core-minutes of benches in 191 s), so that is about 30
+minutes on 8 cores, inside the 60. Without the levers the three benches alone take 298
+core-minutes and the whole run about 350, about 50 minutes. The extraction and DRC of the stage
+itself are not in either figure.
 
 ## Probe with every cell extracted
 
@@ -214,3 +259,112 @@ The levers are run as follows:
 A single run can be started by hand, for example a short drive to check the set-up:
 
     build/venv/bin/python benches/probes/extracted_stage.py time --benches drive --start 0 --stop 5n
+
+### Cells in the probe
+
+`signoff extract signoff/tile.toml` on commit f346c88 (the cells are the same on 831623a):
+
+| cell | PSP instances | rppd | cap_cmim | wire R | wire C |
+|---|---|---|---|---|---|
+| quad | 82 | 0 | 0 | 702 | 180 |
+| mirror | 253 | 0 | 0 | 2596 | 43 |
+| bias | 2 | 2 | 0 | 30 | 23 |
+| rbias (4 in the stage) | 0 | 4 | 0 | 19 | 27 |
+| mim_couple (7 in the stage) | 0 | 0 | 1 | 3 | 3 |
+| mim_tank | 0 | 0 | 1 | 3 | 3 |
+| capbank | 120 | 32 | 102 | 1320 | 894 |
+
+The stage places 457 PSP instances in all, against 2142 in the probe that found DR-12.
+
+### Tune with every cell extracted
+
+`make probe-extracted`'s tune command on commit f346c88 (the tree differed from it only in
+`doc/primitives.md` and `signoff/pending`), 281 points, 3.2 nH and the 5.72 um fixed MIM:
+
+| code | slow | tt | fast |
+|---|---|---|---|
+| 0 | 2.5137 GHz | 2.5648 GHz | 2.6223 GHz |
+| 1 | 2.4758 | 2.5295 | 2.5900 |
+| 2 | 2.4379 | 2.4941 | 2.5575 |
+| 3 | 2.4042 | 2.4626 | 2.5284 |
+| 4 | 2.3701 | 2.4304 | 2.4986 |
+| 5 | 2.3381 | 2.4003 | 2.4706 |
+| 6 | 2.3061 | 2.3699 | 2.4423 |
+| 7 | 2.2774 | 2.3427 | 2.4169 |
+| 8 | 2.2471 | 2.3138 | 2.3897 |
+| 9 | 2.2198 | 2.2877 | 2.3651 |
+| 10 | 2.1931 | 2.2621 | 2.3410 |
+| 11 | 2.1683 | 2.2384 | 2.3186 |
+| 12 | 2.1431 | 2.2141 | 2.2955 |
+| 13 | 2.1193 | 2.1911 | 2.2737 |
+| 14 | 2.0959 | 2.1686 | 2.2521 |
+| 15 | 2.0743 | 2.1477 | 2.2322 |
+| step_min_lsb | 0.9636 | 0.9615 | 0.9593 |
+
+Code 0 at slow is 4.7 % above 2.4 GHz and code 15 at fast 7.0 % below it, against 3 % asked
+for on each side. The same command with the first tank (2.5 nH, 14.8 um) on commit 3fc747c read
+2.3214 GHz and 2.1951 GHz there.
+
+### Bench times with every cell extracted
+
+At tt, one ngspice thread each, 10 ps maximum step, KLU. The drive bench ran with the stage on
+code 12, which detunes the extracted tank (code 5 is nearest there); the time does not depend on
+the code. CPU time of the ngspice process; the machine ran two or three other probes beside each.
+
+| bench | as committed | runs, commit | CPU time per run | architecture's aim |
+|---|---|---|---|---|
+| drive | 60 ns, 40 ns settling | 3fc747c, f346c88 | 84.7 s, 77.0 s | 60 s |
+| ripple | 140 ns, 40 ns settling | 3fc747c, f346c88, 831623a | 159.2 s, 186.3 s, 200.0 s | 150 s |
+| tune | 281 points | 3fc747c, f346c88, 831623a | 35.3 to 39.5 s, 36.6 to 45.7 s, 39.9 to 46.8 s | 30 s |
+
+Every bench is over its aim: drive by 28 to 41 %, ripple by 6 to 33 %, tune by 22 to 56 %. The
+figures of those runs at tt were fund_rej_db 48.74 dB, pout_dbm +0.52 dBm, idd_ma 10.33 mA and
+iref_headroom_v 0.853 V (drive, f346c88), spur_dbc 57.02 dBc (ripple) and step_min_lsb 0.9615.
+Extraction costs the rejection about 50 dB against the schematic's 98 dB, as DR-12's probe found:
+the quad's own layout now sets the floor of that row.
+
+### Levers
+
+`make probe-levers`' commands at tt on commit 831623a:
+
+- Drive settling. pout over 20 ns windows from 10, 20, 30 and 40 ns read 0.5331, 0.5263, 0.5223
+  and 0.5192 dBm, and 40 ns later 0.5166, 0.5146, 0.5129 and 0.5116 dBm: every settling holds
+  0.05 dB (0.016 dB at 10 ns). From 10 ns, fund_rej_db moves 0.18 dB and drain_eff_pct 0.003
+  points against the later window. A run of 30 ns (10 ns settling, then the 20 ns window) took
+  40.1 s and read idd_ma 10.358 mA against 10.329 mA at 40 ns.
+- Ripple settling. The spur over 100 ns windows from 10, 20, 30 and 40 ns read 54.32, 55.30,
+  56.28 and 57.02 dBc, and 40 ns later 57.24, 57.01, 56.57 and 56.26 dBc. No settling up to 40 ns
+  holds 0.05 dB; at the committed 40 ns the spur moves 0.76 dB over the next 40 ns. The window
+  holds one period of the 10 MHz ripple, so the sidebands fall on the bins next to the carrier,
+  and any slow drift of the carrier's amplitude leaks into them: a spur near 57 dBc is a
+  modulation of 0.14 %, and the gates' 10 kohm and 2 pF settle with 20 ns. That is reasoning;
+  no run has separated the drift from the ripple's own sidebands. The row's limit is
+  40 dBc, 16 dB away, so the figure's movement does not endanger it, but the 0.05 dB test of the
+  next issue cannot be met by settling alone.
+- Ripple step. At 20 ps the spur read 57.001 dBc against 57.017 dBc at 10 ps (0.015 dB, inside
+  0.1 dB), in 110.4 s against 200.0 s of the same pair of runs. The carrier moved 0.056 dB.
+- Tune points. Against 281 points (5 MHz), 141, 71, 57 and 29 points moved the worst code by
+  3, 11, 17 and 65 kHz and step_min_lsb by less than 0.0001. Their runs took 48.5, 40.6, 31.2 and
+  30.9 s against 46.8 s for 281 points: the sweep is not the main cost under 57 points. At 57
+  points (25 MHz) the tune command read the same table at slow and fast to 0.1 MHz, in 30.4 s
+  and 26.7 s.
+
+The stage takes 10 ns of settling for drive (30 ns runs), 20 ps for ripple with its 40 ns of
+settling kept, and 57 points for tune. The next issue repeats each comparison on the extracted
+stage before it changes a bench.
+
+### Budget
+
+From the times above, the worst run seen of each bench, 45 runs of each (five corners and 40
+samples) and 20 % of margin for the stage's own wiring and for the corners that were not timed:
+
+| bench | per run, as committed | 45 runs with 20 % | per run, with the lever | 45 runs with 20 % |
+|---|---|---|---|---|
+| drive | 84.7 s | 76.2 core-minutes | 40.1 s | 36.1 core-minutes |
+| ripple | 200.0 s | 180.0 core-minutes | 110.4 s | 99.4 core-minutes |
+| tune | 46.8 s | 42.1 core-minutes | 31.2 s | 28.1 core-minutes |
+| the three | | 298.3 core-minutes | | 163.6 core-minutes |
+
+As committed, the three benches would take 298 core-minutes against the 190 of the
+architecture's table; with the levers they take 164. The whole run is written under Run time above,
+from the timed `.ci/run` of commit ac5077d.

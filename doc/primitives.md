@@ -116,14 +116,17 @@ is harmless at DC. What it costs the stage at 1.2 GHz was not simulated.
 The MIM primitive draws one cap_cmim of the kit: a Metal5 bottom plate, the MIM dielectric, an
 array of Vmim and a TopMetal1 top plate. Every figure of the drawing comes from the SG13G2 layout
 rules (sections 5.21 TopVia1, 5.22 TopMetal1 and 6.11 MIM), and no kit cell is used. Two cells
-are built from `design/mim.toml`: `mim` is the unit of the tuning bank and `mim_couple` is the
-gate coupling capacitor of the stage. The tank and SRC capacitors will be drawn by the same
-`mim.draw()` inside the stage.
+are built from `design/mim.toml`: `mim` is the unit of the tuning bank, `mim_couple` is the
+gate coupling capacitor of the stage (and its SRC and GATE capacitors), and `mim_tank` is the
+fixed tank capacitor between OUTP and OUTN.
 
-| parameter | unit | mim | mim_couple |
-|---|---|---|---|
-| w, along x | um | 7.4 | 36.5 |
-| l, along y | um | 7.4 | 36.5 |
+| parameter | unit | mim | mim_couple | mim_tank |
+|---|---|---|---|---|
+| w, along x | um | 7.4 | 36.5 | 5.72 |
+| l, along y | um | 7.4 | 36.5 | 5.72 |
+
+The tank MIM was 14.8 um square (331 fF) until the tank was centred on the extracted cells with
+3.2 nH in the benches (DR-13, design note Doubler stage, Tuning).
 
 | port | layer | description |
 |---|---|---|
@@ -160,23 +163,26 @@ corner, scaled by 0.9 at cap_bcs and 1.1 at cap_wcs:
 |---|---|---|---|
 | mim | 82.14 fF | 1.18 fF | 83.32 fF |
 | mim_couple | 1998.4 fF | 5.84 fF | 2.004 pF |
+| mim_tank | 49.08 fF | 0.92 fF | 49.99 fF |
 
 ### Results
 
 The bench `benches/mim.sp` drives each top plate with 1 V AC at 2.4 GHz with the bottom plate
 grounded and prints C = Im(Y)/w. The figures below are from `signoff run signoff/tile.toml` in
-`make test` on commit b84474d, on the netlists that Magic extracted with R and C.
+`make test` on commit b84474d, on the netlists that Magic extracted with R and C, and for
+mim_tank from `.ci/run` on commit ac5077d.
 
-| corner | mim (fF) | mim_couple (pF) |
-|---|---|---|
-| tt | 84.94 | 2.013 |
-| slow (cap_wcs) | 93.19 | 2.213 |
-| fast (cap_bcs) | 76.71 | 1.812 |
-| sf_hot | 84.97 | 2.013 |
-| fs_cold | 84.92 | 2.012 |
+| corner | mim (fF) | mim_couple (pF) | mim_tank (fF) |
+|---|---|---|---|
+| tt | 84.94 | 2.013 | 51.23 |
+| slow (cap_wcs) | 93.19 | 2.213 | 56.16 |
+| fast (cap_bcs) | 76.71 | 1.812 | 46.31 |
+| sf_hot | 84.97 | 2.013 | 51.25 |
+| fs_cold | 84.92 | 2.012 | 51.22 |
 
-The project rows `mim_unit` and `mim_couple` hold each capacitance within 15 % of its hand value
-(70.83 to 95.82 fF and 1.704 to 2.305 pF). The unit grew from 4.8 um to 7.4 um for the tuning
+The project rows `mim_unit`, `mim_couple` and `mim_tank` hold each capacitance within 15 % of
+its hand value (70.83 to 95.82 fF, 1.704 to 2.305 pF and 42.49 to 57.49 fF). The small tank MIM
+reads 2.5 % over its hand value at tt, and at slow it sits 2.3 % under its upper limit. The unit grew from 4.8 um to 7.4 um for the tuning
 bank's budget, and its row moved with it. The extracted unit reads 1.9 % over its hand value at
 tt, from the wiring between the plates and from the top plate to the substrate. At slow it sits
 2.7 % under the upper limit. The coupling capacitor reads 0.4 %
@@ -302,9 +308,11 @@ extracted with R and C from the mirror and from the bias cell.
 Over 40 mismatch samples at tt the ratio's sigma over mean is 1.17 % at 0.3 V and 1.18 % at
 1.0 V. The project rows hold the error within 3 % at both voltages at every corner, the spread at
 2.5 %, and the headroom at 0.3 V at every corner. The tightest is the ratio at 0.3 V at slow,
-1.24 % inside its row. The 85 runs of the bench (five corners and 40 samples) took 38 s of wall
-time and 1.6 core-minutes, extraction included, against 33.7 core-minutes for the first drawing
-with the default solver.
+1.24 % inside its row. The bench runs 45 times (five corners and 40 samples, whose one run each
+feeds both spread rows), and those runs took 38 s of wall time and 1.6 core-minutes, extraction
+included, against 33.7 core-minutes for the first drawing with the default solver. In the
+`make test` of `.ci/run` on commit ac5077d the 45 runs took 74.6 s in all,
+each timed from the writing of its deck to the last write of its log.
 
 The unit tests read the gate sizes back from the GDS with gdstk, trace the drain of every
 finger on IREF through the layout (`etalon.checks.gdsnets`), and hold one finger width for all
@@ -492,22 +500,23 @@ excused by a row `kit_lvs:CELL` in `signoff/pending` whose reason starts with 't
 cell passes while it does not match, and fails the step as soon as it matches, so the row must
 then go. No cell has such a row now.
 
-The run of `make kit-lvs` on commit 37bf240 (9 cells, machine shared with other runs):
+The run of `make kit-lvs` in `.ci/run` on a clean clone of commit ac5077d (9 cells, while no
+other run shared the machine):
 
 | cell | verdict | wall time | CPU time |
 |---|---|---|---|
-| quad | match | 4.6 s | 4.2 s |
-| guard_ring | match | 3.5 s | 3.3 s |
-| rbias | match | 3.6 s | 3.5 s |
-| mim | match | 3.4 s | 3.2 s |
-| mim_couple | match | 3.5 s | 3.5 s |
-| mirror | match | 4.8 s | 4.7 s |
-| mim_tank | match | 3.4 s | 3.4 s |
-| capbank | match | 4.6 s | 4.4 s |
-| bias | match | 3.4 s | 3.2 s |
+| quad | match | 4.3 s | 4.3 s |
+| guard_ring | match | 5.1 s | 5.1 s |
+| rbias | match | 3.9 s | 3.9 s |
+| mim | match | 3.8 s | 3.8 s |
+| mim_couple | match | 5.2 s | 5.2 s |
+| mirror | match | 4.5 s | 4.4 s |
+| mim_tank | match | 3.7 s | 3.6 s |
+| capbank | match | 4.0 s | 4.0 s |
+| bias | match | 3.5 s | 3.5 s |
 
-That is 35.0 s and 0.56 core-minutes in all. About 3 s of each run is the deck's fixed cost, so
-the mirror (57,038 shapes) takes little more than the unit MIM (71 shapes). `tests/test_kitlvs.py`
+That is 38.1 s and 0.63 core-minutes in all. About 3 s of each run is the deck's fixed cost, so
+the mirror (45,308 shapes) takes little more than the unit MIM (71 shapes). `tests/test_kitlvs.py`
 runs the deck to the end 8 times on mim and rbias, and twice more until a limit stops it, in
 about 36 s. It holds that a device one grid step
 wider, a segment one grid step longer and a renamed port fail, that rbias extracts exactly its
