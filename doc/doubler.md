@@ -119,18 +119,20 @@ moved code 0 from 2.574 to 2.321 GHz at slow and code 15 from 2.309 to 2.195 GHz
 Extraction adds capacitance that the schematic does not hold: about 88 fF differential in the
 bank's off state (394 fF against 306 fF at tt) and about 150 fF per side in the quad's drains
 and wiring, read from a probe at tt with the quad's schematic in place of its extraction, which
-put code 0 at 2.501 GHz against 2.390 GHz with every cell extracted (run by hand, not kept).
+put code 0 at 2.501 GHz against 2.390 GHz with every cell extracted (a one-off run, not kept).
 
 Shrinking the fixed MIM alone cannot hold both sides. The MIM corners move the fixed MIM by 10 %
 against the tank's other capacitance, which pulls code 0 down at slow and code 15 up at fast, and
 the schematic's tune_bottom at fast must still pass with far less capacitance than the extracted
-cells hold. A 12 um MIM at 2.5 nH would put the extracted code 0 at about 2.495 GHz at slow, but
-the schematic's code 15 at about 2.447 GHz at fast, over its limit. A larger inductance needs
-less capacitance for 2.4 GHz, so the bank's span is a larger share of the tank (architecture,
-Doubler stage). The stage therefore takes 3.2 nH in the drive, ripple and tune benches, a design
-change recorded as DR-13 in the design review table, and a fixed MIM of 5.72 um square (50.0 fF
-by hand). At 3.2 nH the tank needs 1.37 pF per side at 2.4 GHz. The bank's own rows keep their
-share of 1.76 pF, the tank of the first plan, as their reference.
+cells hold. An estimate from the runs in the table below, which scales the MIM's share of each
+code's capacitance by 1.1 at slow and 0.9 at fast, puts a 12 um MIM at 2.5 nH at about 2.495 GHz
+for the extracted code 0 at slow, but at about 2.447 GHz for the schematic's code 15 at fast, over
+its limit; that size was not simulated in this issue. A larger inductance needs less capacitance
+for 2.4 GHz, so the bank's span is a larger share of the tank (architecture, Doubler stage). The
+stage therefore takes 3.2 nH in the drive, ripple and tune benches, a design change recorded as
+DR-13 in the design review table, and a fixed MIM of 5.72 um square (50.0 fF by hand). At 3.2 nH
+the tank needs 1.37 pF per side at 2.4 GHz. The bank's own rows keep their share of 1.76 pF, the
+tank of the first plan, as their reference.
 
 | netlist, commit | L | fixed MIM | code 0 at slow | code 15 at fast | centre code at tt |
 |---|---|---|---|---|---|

@@ -484,7 +484,7 @@ stage's own subcircuit and names the cells' subcircuits without repeating them.
 - Flat mode. The markers that the deck needs (PolyRes, Substrate, the MIM and its plates) are
   spread over parent and child cells, and the deck's alignment flattens the schematic's own
   subcircuits into the top to match. A trial in deep mode on commit b80ff6f (the kit's script
-  by hand on capbank, guard_ring and rbias) failed the bank, and each run took 16 to 18 s
+  run directly on capbank, guard_ring and rbias) failed the bank, and each run took 16 to 18 s
   against 4 to 5 s flat, though signoff was running beside it.
 - No series or parallel combination of resistors (`--no_series_res --no_parallel_res`), so each
   rppd segment is compared with its own w and l. MOS fingers are still combined, so a device of
