@@ -428,8 +428,9 @@ straps couple A to B and the wiring adds capacitance to the nodes.
 
 With the deliberate test bug `tests/faults/cut_unit_cap.patch`, which leaves the last MSB unit
 out of both views, the first drawing's least step fell to 0.044 LSB at slow and stayed under
-0.051 LSB at every corner (commit b84474d). The fault entry on the lean drawing is read in the
-whole signoff run of `make test` whose figures the design note of the stage cites.
+0.051 LSB at every corner (commit b84474d). On the lean drawing it reads 0.054 LSB at slow and
+0.054 to 0.061 LSB over the five corners (`.ci/run` on commit ac5077d), so the fault entry is
+still caught by capbank_step, and by tune_step on the stage (0.030 LSB at slow).
 
 ### Checks
 
