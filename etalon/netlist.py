@@ -2,16 +2,19 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 
+def _si(value, suffix):
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return f"{text}{suffix}"
+
+
 def si_um(value):
     """A length in um as a SPICE value with the u suffix."""
-    text = f"{value:.6f}".rstrip("0").rstrip(".")
-    return f"{text}u"
+    return _si(value, "u")
 
 
 def si_um2(value):
     """An area in um2 as a SPICE value with the p suffix."""
-    text = f"{value:.6f}".rstrip("0").rstrip(".")
-    return f"{text}p"
+    return _si(value, "p")
 
 
 @dataclass
@@ -133,23 +136,26 @@ def spice_number(text):
         raise ValueError(f"not a SPICE number: {text!r}") from None
 
 
-def read(path):
-    """Read the subcircuits of a netlist as {name: Subckt}; elements keep their params as text."""
-    text = Path(path).read_text()
-    lines = []
-    for raw in text.splitlines():
+def statements(path):
+    """Non-comment lines of a netlist with their continuations joined, as (line number, text)."""
+    found = []
+    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
         line = raw.split(";")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"{path}: continuation before any line")
-            lines[-1] += " " + line[1:]
+            if not found:
+                raise ValueError(f"{path} line {number}: continuation before any line")
+            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:])
         else:
-            lines.append(line)
+            found.append((number, line.strip()))
+    return found
 
+
+def read(path):
+    """Read the subcircuits of a netlist as {name: Subckt}; elements keep their params as text."""
     subckts, current = {}, None
-    for line in lines:
+    for _, line in statements(path):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

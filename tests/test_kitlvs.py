@@ -57,12 +57,7 @@ def test_rbias_segments_extracted(tmp_path, built):
     outcome = kitlvs.run_cell("rbias", gds_dir, netlists, tmp_path / "runs")
     assert outcome.verdict == "match", outcome.detail
 
-    lines = []
-    for line in (tmp_path / "runs" / "rbias" / "rbias_extracted.cir").read_text().splitlines():
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = [text for _, text in netlist.statements(tmp_path / "runs" / "rbias" / "rbias_extracted.cir")]
     extracted = []
     for line in lines:
         if line.startswith("R"):

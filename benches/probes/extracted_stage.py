@@ -92,25 +92,9 @@ def spiceinit(pdk_root):
 
 # CELLS
 
-def statements(path):
-    """Non-comment lines of a netlist with their continuations joined, as (line number, text)."""
-    found = []
-    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise ValueError(f"{path} line {number}: continuation before any line")
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:])
-        else:
-            found.append((number, line.strip()))
-    return found
-
-
 def extracted_ports(path, cell):
     """Ports of the single flat subcircuit of an extracted netlist, after checking its shape."""
-    lines = statements(path)
+    lines = netlist.statements(path)
     if not lines:
         raise ValueError(f"{path}: empty netlist")
     number, first = lines[0]
