@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tile.toml
 
-.PHONY: all build netlists checks kit-lvs test signoff figures probe-extracted probe-levers clean
+.PHONY: all build netlists checks kit-lvs test signoff figures plots probe-extracted probe-levers clean
 
 all: signoff
 
@@ -59,6 +59,16 @@ $(VENV)/plot-installed: $(VENV)/installed
 
 figures: $(VENV)/plot-installed
 	$(PY) -m etalon.analysis.figures doc/figures
+
+# Layout pictures by KLayout with the kit's layer properties from $PDK_ROOT. A cell joins
+# PLOTS once its layout is drawn and built into build/gds.
+PLOTS := doubler
+PLOT_FIGURES := $(PLOTS:%=doc/figures/%_layout.png)
+
+$(PLOT_FIGURES): doc/figures/%_layout.png: build/gds/%.gds etalon/analysis/layout_plot.py | $(VENV)/installed
+	$(PY) -m etalon.analysis.layout_plot $< $@
+
+plots: $(PLOT_FIGURES)
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.txt; exit $${PIPESTATUS[0]}

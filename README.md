@@ -25,7 +25,9 @@ Other targets: `make netlists` rewrites the committed views under `netlist/` aft
 generator or of `design/*.toml`, `make checks` runs our own layout checks alone,
 `make kit-lvs` runs the kit's KLayout LVS deck on every drawn cell against its CDL view (under
 `$PYTHON_EXE`, by default `/opt/eda/bin/python3`), and `make figures` redraws the plots under
-`doc/figures/` (it adds matplotlib to the venv).
+`doc/figures/` (it adds matplotlib to the venv). `make plots` draws the layout of each cell
+in `PLOTS` of the Makefile with KLayout and the kit's layer properties to
+`doc/figures/CELL_layout.png`, and prints the command that made it.
 `make probe-extracted` and `make probe-levers` run the stage benches with every cell extracted,
 outside CI (design note Doubler stage, section Probe with every cell extracted).
 
