@@ -19,9 +19,8 @@ $(VENV)/installed: pyproject.toml
 
 # Layouts go to build/gds. The SPICE and CDL netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
-CELLS := quad guard_ring rbias mim mim_couple mim_tank mirror capbank bias
-SCHEMATICS := doubler          # netlist only until the stage is laid out
-NETLISTS := $(foreach cell,$(CELLS) $(SCHEMATICS),build/netlist/$(cell).spice build/netlist/$(cell).cdl)
+CELLS := quad guard_ring rbias mim mim_couple mim_tank mirror capbank bias doubler
+NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice build/netlist/$(cell).cdl)
 BUILT := $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 
 $(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py etalon/primitives/*.py etalon/blocks/*.py) $(wildcard design/*.toml)
@@ -40,6 +39,7 @@ checks: build
 	$(PY) -m etalon.checks.ring build/gds/rbias.gds
 	$(PY) -m etalon.checks.ring build/gds/capbank.gds
 	$(PY) -m etalon.checks.ring build/gds/bias.gds
+	$(PY) -m etalon.checks.ring build/gds/doubler.gds
 	$(PY) -m etalon.checks.rbody build/gds/rbias.gds build/netlist/rbias.spice
 	$(PY) -m etalon.checks.rbody build/gds/capbank.gds build/netlist/capbank.spice
 	$(PY) -m etalon.checks.rbody build/gds/bias.gds build/netlist/bias.spice

@@ -27,11 +27,11 @@ RLN tank_n outn {rloss}
 RLOAD outp outn 100
 
 * CODE
-* 12, the code nearest 2.4 GHz at tt by the tune bench
+* 6, the code nearest 2.4 GHz at tt by the tune bench on the extracted stage
 VT0 tune0 0 0
-VT1 tune1 0 0
+VT1 tune1 0 {vdd}
 VT2 tune2 0 {vdd}
-VT3 tune3 0 {vdd}
+VT3 tune3 0 0
 
 XDUT in0 in90 in180 in270 outp outn tune0 tune1 tune2 tune3 iref vdd 0 doubler
 
@@ -40,8 +40,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 40 ns to settle, then 24 periods of 1.2 GHz
-tran 1p 60n 40n 5p
+* 10 ns to settle, then 24 periods of 1.2 GHz. On the extracted stage pout moved 0.018 dB
+* between this window and one 40 ns later, and 10 ps steps stay within 0.05 dB of 5 ps.
+tran 1p 30n 10n 10p
 linearize v(vdd) v(iref) v(outp) v(outn) i(VDD) i(LP) i(LN)
 
 * the last point repeats the first of the window

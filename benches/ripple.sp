@@ -24,11 +24,11 @@ LN vdd tank_n 3.2n
 RLN tank_n outn {rloss}
 RLOAD outp outn 100
 
-* CODE 12, as in the drive bench
+* CODE 6, as in the drive bench
 VT0 tune0 0 0
-VT1 tune1 0 0
+VT1 tune1 0 {vdd}
 VT2 tune2 0 {vdd}
-VT3 tune3 0 {vdd}
+VT3 tune3 0 0
 
 XDUT in0 in90 in180 in270 outp outn tune0 tune1 tune2 tune3 iref vdd 0 doubler
 
@@ -40,7 +40,7 @@ set wr_vecnames
 * 40 ns to settle, as in the drive bench, then exactly one 10 MHz period, so 2.39, 2.4 and
 * 2.41 GHz fall on bins. After 20 ns the tail mirror was still settling, and the spur read
 * about 1 dB better at tt than over later windows.
-tran 1p 140n 40n 5p
+tran 1p 140n 40n 20p
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 wrdata ripple.dat vd

@@ -37,7 +37,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 5 MHz steps from 1.8 to 3.2 GHz, 2.4 GHz on a point
+* 25 MHz steps from 1.8 to 3.2 GHz, 2.4 GHz on a point; on the extracted stage no code moved
+* more than 17 kHz against 5 MHz steps
 let code = 0
 while code < 16
   let b0 = code - 2*floor(code/2)
@@ -49,7 +50,7 @@ while code < 16
   alterparam t2 = $&b2
   alterparam t3 = $&b3
   reset
-  ac lin 281 1.8g 3.2g
+  ac lin 57 1.8g 3.2g
   let z = v(outp) - v(outn)
 
   * keep each code's impedance in the const plot

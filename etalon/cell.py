@@ -19,6 +19,7 @@ class Cell:
         self.subckt = Subckt(name, list(ports))
         self.labels = {}
         self.parts = []         # subcircuits of child cells, written ahead of this one
+        self.cells = []         # subcircuits of placed cells that have views of their own; CDL only
 
     @property
     def ports(self):
@@ -78,4 +79,5 @@ class Cell:
         write(path, [*self.parts, self.subckt], self.source)
 
     def write_cdl(self, path):
-        write_cdl(path, [*self.parts, self.subckt], self.source)
+        # The kit's LVS reads one file, so the CDL view carries the placed cells as well
+        write_cdl(path, [*self.cells, *self.parts, self.subckt], self.source)

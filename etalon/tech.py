@@ -39,6 +39,10 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
 TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_PIN = (134, 2)
+TOPMETAL2_TEXT = (134, 25)
 NWELL = (31, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
@@ -48,9 +52,9 @@ TEXT = (63, 0)
 PR_BOUNDARY = (189, 4)
 
 PIN_OF = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN,
-          METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN}
+          METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN, TOPMETAL2: TOPMETAL2_PIN}
 TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
-           METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT}
+           METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT, TOPMETAL2: TOPMETAL2_TEXT}
 
 # ACTIV, Section 5.5
 ACT_A = 0.15                    # min width
@@ -139,6 +143,16 @@ TV1_D = 0.42                    # min TopMetal1 enclosure
 TM1_A = 1.64                    # min width
 TM1_B = 1.64                    # min space or notch
 
+# TOPVIA2, Section 5.24
+TV2_A = 0.90                    # width, min and max
+TV2_B = 1.06                    # min space
+TV2_C = 0.50                    # min TopMetal1 enclosure
+TV2_D = 0.50                    # min TopMetal2 enclosure
+
+# TOPMETAL2, Section 5.25
+TM2_A = 2.00                    # min width
+TM2_B = 2.00                    # min space or notch
+
 # MIM, Section 6.11
 MIM_A = 1.14                    # min width
 MIM_B = 0.60                    # min space
@@ -152,10 +166,15 @@ MIM_I = 0.81                    # min space of Via4 to MIM; Rev. 0.4 dropped it,
 # SUBSTRATE TIES, Section 7.2.2
 LU_B = 20.0                     # max distance from N+Activ to a substrate tie
 
-# AVERAGE CURRENT, from DCCURRENTDENSITY in the kit's technology LEF
+# AVERAGE CURRENT, from DCCURRENTDENSITY in the kit's technology LEF, which repeats the
+# maximum current densities of the SG13G2 process specification (Section 2.15, for 11 years
+# at 105 C). The kit gives no figure at 125 C, so the stage's own tail path takes half of them.
 J_METAL1 = 1.0                  # mA per um of width
-J_METAL2_TO_4 = 2.0             # mA per um of width, Metal2 to Metal4
+J_METAL2_TO_4 = 2.0             # mA per um of width, Metal2 to Metal5
 I_VIA = 0.4                     # mA per cut, Via1 to Via4
+I_TOPVIA1 = 1.4                 # mA per cut
+I_TOPVIA2 = 10.0                # mA per cut
+HOT_DERATING = 0.5              # share of the 105 C figures that the stage's tail path takes at 125 C
 
 # MODEL LIMITS
 NMOS_LV = "sg13_lv_nmos"

@@ -185,7 +185,92 @@ def bench_code(bench):
     return code
 
 
+def extracted_stage():
+    """The stage as signoff extracts it from build/gds, which make build writes before the tests."""
+    if not shutil.which("signoff"):
+        raise AssertionError("no signoff on PATH")
+    result = subprocess.run(["signoff", "extract", "signoff/tile.toml", "doubler"], cwd=ROOT,
+                            capture_output=True, text=True)
+    path = ROOT / "build" / "extracted" / "doubler.spice"
+    if result.returncode != 0 or not path.is_file():
+        raise AssertionError(f"signoff extract failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return path
+
+
 def test_drive_code_centres_the_tank_at_tt(tmp_path):
-    deck(tmp_path, "tune")
+    """The tank is centred on the extracted stage (DR-13), so the code is chosen there."""
+    cells = {path.stem: path for path in sorted((ROOT / "netlist").glob("*.spice"))}
+    cells["doubler"] = extracted_stage()
+    deck(tmp_path, "tune", cells)
     figures = resonance.figures(resonance.read(tmp_path / "tune.dat"))
     assert bench_code("drive") == bench_code("ripple") == figures["centre_code"]
+
+
+# LAYOUT
+
+def top_shapes(gds):
+    """(library, top cell, its own labels) of a GDS file, read with gdstk."""
+    import gdstk
+    library = gdstk.read_gds(str(gds))
+    top, = library.top_level()
+    return library, top, {label.text: label for label in top.labels}
+
+
+def test_every_port_labelled_on_metal_in_the_top_cell_and_nowhere_else(built):
+    gds, _ = built["doubler"]
+    library, top, labels = top_shapes(gds)
+    assert sorted(labels) == sorted(doubler.PORTS)
+    texts = {text for metal, text in tech.TEXT_OF.items()}
+    for name, label in labels.items():
+        assert (label.layer, label.texttype) in texts, name
+    # the kit's flat LVS would name the stage's nets after labels in the placed cells
+    assert [cell.name for cell in library.cells if cell.labels and cell.name != "doubler"] == []
+
+
+def test_outputs_on_mirrored_lines_of_equal_length(built):
+    gds, _ = built["doubler"]
+    _, top, labels = top_shapes(gds)
+    lines = sorted((polygon.bounding_box() for polygon in top.polygons
+                    if (polygon.layer, polygon.datatype) == tech.TOPMETAL2
+                    and polygon.bounding_box()[1][1] - polygon.bounding_box()[0][1] > 100),
+                   key=lambda box: box[0][0])
+    assert len(lines) == 2
+    (left, right) = lines
+    assert left[0][0] == pytest.approx(-right[1][0]) and left[1][0] == pytest.approx(-right[0][0])
+    assert left[0][1] == pytest.approx(right[0][1]) and left[1][1] == pytest.approx(right[1][1])
+    # OUTP on the right, where the turned bank has its OUTP spine
+    assert labels["OUTP"].origin[0] > 0 > labels["OUTN"].origin[0]
+
+
+def test_inputs_enter_as_two_mirrored_pairs(built):
+    gds, _ = built["doubler"]
+    _, _, labels = top_shapes(gds)
+    x = {phase: labels[f"IN{phase}"].origin[0] for phase in quad.PHASES}
+    assert x[0] == pytest.approx(-x[180]) and x[90] == pytest.approx(-x[270])
+    assert abs(x[90]) > abs(x[0])
+    assert len({labels[f"IN{phase}"].origin[1] for phase in quad.PHASES}) == 1
+
+
+def test_quad_sits_on_the_axis(built):
+    from readback import gate_sizes
+    import gdstk
+    gds, _ = built["doubler"]
+    library = gdstk.read_gds(str(gds))
+    top, = library.top_level()
+    placed = [reference for reference in top.references if reference.cell.name == "quad"]
+    assert len(placed) == 1
+    (x0, _), (x1, _) = placed[0].bounding_box()
+    assert x0 == pytest.approx(-x1)
+
+
+@pytest.mark.parametrize("key, width, message", [
+    ("src_width", 10.45, "SRC bus, Metal4 carries 10.5 mA at 125 C, over its limit of 10.4 mA"),
+    ("vss_width", 10.45, "VSS sheets of the mirror, Metal4 carries 10.5 mA at 125 C, over its limit of 10.4 mA"),
+])
+def test_tail_path_just_under_its_width_stops(key, width, message):
+    values = params()
+    values["layout"] = {**values["layout"], key: width}
+    with pytest.raises(ValueError, match=re.escape(message)):
+        doubler.check_currents(values, 10.5)
+    values["layout"][key] = 10.5
+    doubler.check_currents(values, 10.5)

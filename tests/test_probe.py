@@ -131,13 +131,13 @@ def test_bad_corner_fails(name, message):
 
 def test_drive_deck_changes_only_its_maximum_step():
     text = (ROOT / "benches" / "drive.sp").read_text()
-    deck = probe.deck(text, "HEADER\n", "tt, every cell extracted", step="10p")
+    deck = probe.deck(text, "HEADER\n", "tt, every cell extracted", step="5p")
     title, header, body = deck.split("\n", 2)
     assert title == text.splitlines()[0] + " (tt, every cell extracted)"
     assert header == "HEADER"
-    assert "tran 1p 60n 40n 10p" in body and "tran 1p 60n 40n 5p" not in body
+    assert "tran 1p 30n 10n 5p" in body and "tran 1p 30n 10n 10p" not in body
     original = text.split("\n", 1)[1]
-    assert body == original.replace("tran 1p 60n 40n 5p", "tran 1p 60n 40n 10p").replace(
+    assert body == original.replace("tran 1p 30n 10n 10p", "tran 1p 30n 10n 5p").replace(
         ".endc", "rusage all\n.endc")
 
 
@@ -167,11 +167,11 @@ def test_tune_points_keep_the_target_on_a_point(points, holds):
 
 
 def test_sweep_of_the_tune_bench():
-    assert probe.sweep((ROOT / "benches" / "tune.sp").read_text()) == (281, 1.8e9, 3.2e9)
+    assert probe.sweep((ROOT / "benches" / "tune.sp").read_text()) == (57, 1.8e9, 3.2e9)
 
 
 def test_window_of_the_committed_benches():
-    assert probe.tran_window((ROOT / "benches" / "drive.sp").read_text()) == pytest.approx((60e-9, 40e-9))
+    assert probe.tran_window((ROOT / "benches" / "drive.sp").read_text()) == pytest.approx((30e-9, 10e-9))
     assert probe.tran_window((ROOT / "benches" / "ripple.sp").read_text()) == pytest.approx((140e-9, 40e-9))
 
 
@@ -269,3 +269,44 @@ def test_worst_code_difference_in_both_orders():
     assert probe.worst_difference({"f_code0_ghz": 2.403, "f_code1_ghz": 2.299}, reference, names) == pytest.approx(0.003)
     assert probe.worst_difference({"f_code0_ghz": 2.399, "f_code1_ghz": 2.303}, reference, names) == pytest.approx(0.003)
     assert probe.worst_difference({"f_code0_ghz": 2.399, "f_code1_ghz": 2.297}, reference, names) == pytest.approx(0.003)
+
+
+# THE STAGE EXTRACTED WHOLE
+
+def stage_layouts(tmp_path, extracted, layout_time=1000, extracted_time=2000):
+    copy, layouts = tmp_path / "extracted", tmp_path / "gds"
+    shutil.copytree(extracted, copy)
+    layouts.mkdir()
+    (layouts / "doubler.gds").write_bytes(b"")
+    os.utime(layouts / "doubler.gds", (layout_time, layout_time))
+    os.utime(copy / "doubler.spice", (extracted_time, extracted_time))
+    return copy, layouts
+
+
+def test_whole_stage_is_its_own_extraction(tmp_path):
+    extracted, layouts = stage_layouts(tmp_path, CASES / "stage")
+    text = probe.whole_stage(SCHEMATIC / "doubler.spice", extracted, layouts)
+    assert text.startswith("* doubler extracted whole from doubler.gds\n")
+    assert ".subckt doubler IN OUT VSS" in text and "X1 MID OUT cap_cmim" in text
+    assert ".subckt inner" not in text
+
+
+def test_whole_stage_older_than_its_layout_fails(tmp_path):
+    extracted, layouts = stage_layouts(tmp_path, CASES / "stage", layout_time=3000)
+    with pytest.raises(ValueError, match="doubler.spice is older than .*doubler.gds"):
+        probe.whole_stage(SCHEMATIC / "doubler.spice", extracted, layouts)
+
+
+def test_whole_stage_missing_fails(tmp_path):
+    extracted, layouts = stage_layouts(tmp_path, CASES / "stage")
+    (extracted / "doubler.spice").unlink()
+    with pytest.raises(ValueError, match="no extracted netlist .*doubler.spice"):
+        probe.whole_stage(SCHEMATIC / "doubler.spice", extracted, layouts)
+    with pytest.raises(ValueError, match="no layout .*doubler.gds"):
+        probe.whole_stage(SCHEMATIC / "doubler.spice", CASES / "stage", tmp_path / "none")
+
+
+def test_whole_stage_port_order_mismatch_fails(tmp_path):
+    extracted, layouts = stage_layouts(tmp_path, CASES / "stage_swapped")
+    with pytest.raises(ValueError, match="ports OUT IN VSS against the schematic's IN OUT VSS"):
+        probe.whole_stage(SCHEMATIC / "doubler.spice", extracted, layouts)

@@ -76,3 +76,20 @@ def test_cli_verdicts(tmp_path, built, capsys):
     edit(built["quad"][0], target, CASES[2])
     assert ring.main([str(target)]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_contact_pitch_of_a_sparse_ring():
+    from etalon.cell import Cell
+
+    def contacts(pitch):
+        cell = Cell("ring", ["VSS"], "test")
+        guard_ring.draw(cell, (0.0, 0.0, 40.0, 20.0), 2.0, pitch)
+        return sorted((round(box.left * tech.DBU, 3), round(box.bottom * tech.DBU, 3))
+                      for box in (shape.box for shape in cell.top.shapes(cell.layer(tech.CONT)).each()))
+
+    dense, sparse = contacts(guard_ring.CONT_PITCH), contacts(2.0)
+    assert len(sparse) < len(dense) / 5
+    bottom = [x for x, y in sparse if y < 0]
+    assert all(b - a == pytest.approx(2.0) for a, b in zip(bottom, bottom[1:]))
+    with pytest.raises(ValueError, match="contact pitch 0.3 um is under 0.34 um"):
+        contacts(0.3)

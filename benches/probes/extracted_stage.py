@@ -21,6 +21,7 @@ NETLISTS = ROOT / "netlist"
 EXTRACTED = ROOT / "build" / "extracted"
 LAYOUTS = ROOT / "build" / "gds"
 RUNS = ROOT / "build" / "probes"
+NOTE = "every cell extracted"
 STAGE = "doubler"
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
@@ -268,7 +269,7 @@ def simulate(bench, corner_name, cells_text, limits=LIMITS, step=None, stop=None
     folder.mkdir(parents=True)
 
     text = (BENCHES / f"{bench}.sp").read_text()
-    note = f"{corner_name}, every cell extracted"
+    note = f"{corner_name}, {NOTE}"
     (folder / "cells.spice").write_text(cells_text)
     (folder / "run.sp").write_text(deck(text, header(limits, corner_name, pdk_root), note, step, stop, start, points))
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
@@ -403,8 +404,27 @@ def preamble(args):
 
 
 def cells_text(args):
+    if args.stage:
+        return whole_stage(args.schematic, args.extracted, args.layouts)
     text, _ = assemble(args.schematic, args.extracted, args.netlists, args.layouts)
     return text
+
+
+def whole_stage(schematic=SCHEMATIC, extracted=EXTRACTED, layouts=LAYOUTS):
+    """The stage's own extracted netlist, as signoff extract writes it from the stage layout."""
+    stage, _ = stage_cells(schematic)
+    path = Path(extracted) / f"{STAGE}.spice"
+    layout = Path(layouts) / f"{STAGE}.gds"
+    if not path.is_file():
+        raise ValueError(f"no extracted netlist {path} (signoff extract signoff/tile.toml {STAGE})")
+    if not layout.is_file():
+        raise ValueError(f"no layout {layout}")
+    if layout.stat().st_mtime > path.stat().st_mtime:
+        raise ValueError(f"{path} is older than {layout}; extract {STAGE} again")
+    ports = extracted_ports(path, STAGE)
+    if [port.upper() for port in ports] != [port.upper() for port in stage.ports]:
+        raise ValueError(f"{path}: ports {' '.join(ports)} against the schematic's {' '.join(stage.ports)}")
+    return f"* {STAGE} extracted whole from {layout.name}\n" + path.read_text()
 
 
 def command_cells(args):
@@ -512,6 +532,9 @@ def main(argv=None):
     parser.add_argument("--netlists", type=Path, default=NETLISTS)
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     parser.add_argument("--layouts", type=Path, default=LAYOUTS)
+    parser.add_argument("--stage", action="store_true",
+                        help="the stage's own extraction in place of its schematic with extracted cells; "
+                             "runs go under build/probes/stage")
     commands = parser.add_subparsers(dest="command", required=True)
 
     commands.add_parser("cells", help="the cells that the stage places")
@@ -547,6 +570,9 @@ def main(argv=None):
     points.add_argument("--points", nargs="+", type=int, default=[281, 141, 71, 57, 29])
 
     args = parser.parse_args(argv)
+    if args.stage:
+        global RUNS, NOTE
+        RUNS, NOTE = RUNS / "stage", "the stage extracted whole"
     handler = {"cells": command_cells, "tune": command_tune, "time": command_time, "settle": command_settle,
                "step": command_step, "points": command_points}[args.command]
     try:

@@ -9,6 +9,11 @@ MIN_WIDTH = snap(tech.CNT_A + 2 * max(tech.CNT_C, tech.M1_C1))
 CONT_PITCH = snap(tech.CNT_A + tech.CNT_B)
 
 
+def check_pitch(pitch):
+    if not (pitch >= CONT_PITCH - 1e-9) or not tech.on_grid(pitch):
+        raise ValueError(f"contact pitch {pitch} um is under {CONT_PITCH} um or off the grid")
+
+
 def check_width(width):
     if not (width >= MIN_WIDTH - 1e-9):
         raise ValueError(f"guard ring width {width} um is under {MIN_WIDTH} um")
@@ -16,30 +21,32 @@ def check_width(width):
         raise ValueError(f"guard ring width {width} um is off the {tech.GRID} um grid")
 
 
-def _contacts_along(draw, x0, y0, x1, y1, horizontal):
+def _contacts_along(draw, x0, y0, x1, y1, horizontal, pitch=CONT_PITCH):
     """One row of contacts centred in the band, spread evenly along it."""
     length = (x1 - x0) if horizontal else (y1 - y0)
-    count = int((length + tech.CNT_B + 1e-9) // CONT_PITCH)
-    if count < 1:
+    count = int((length - tech.CNT_A + 1e-9) // pitch) + 1
+    if length < tech.CNT_A - 1e-9:
         return
-    span = count * CONT_PITCH - (CONT_PITCH - tech.CNT_A)
+    span = (count - 1) * pitch + tech.CNT_A
     first = snap(((x0 if horizontal else y0)) + (length - span) / 2)
     across = snap(((y0 + y1) if horizontal else (x0 + x1)) / 2 - tech.CNT_A / 2)
     for index in range(count):
-        along = snap(first + index * CONT_PITCH)
+        along = snap(first + index * pitch)
         if horizontal:
             draw(tech.CONT, along, across, along + tech.CNT_A, across + tech.CNT_A)
         else:
             draw(tech.CONT, across, along, across + tech.CNT_A, along + tech.CNT_A)
 
 
-def draw(cell, inner, width):
+def draw(cell, inner, width, pitch=CONT_PITCH):
     """A p+ substrate ring around inner = (x0, y0, x1, y1), drawn into the top cell.
 
-    Returns the outer box. The ring is four bands on Activ, pSD and Metal1 that overlap
+    Returns the outer box. pitch spaces the contacts along the bands; the least pitch is the
+    default, and a sparser one keeps a large ring's extracted netlist small. The ring is four bands on Activ, pSD and Metal1 that overlap
     at the corners; contacts sit in the middle of each band, clear of the corners.
     """
     check_width(width)
+    check_pitch(pitch)
     x0, y0, x1, y1 = inner
     if x1 - x0 <= 0 or y1 - y0 <= 0:
         raise ValueError(f"guard ring around an empty box {inner}")
@@ -63,9 +70,9 @@ def draw(cell, inner, width):
     clear = snap(tech.CNT_B)
     for a, b, c, d, horizontal in bands:
         if horizontal:
-            _contacts_along(box, a + clear, b, c - clear, d, True)
+            _contacts_along(box, a + clear, b, c - clear, d, True, pitch)
         else:
-            _contacts_along(box, a, b + clear, c, d - clear, False)
+            _contacts_along(box, a, b + clear, c, d - clear, False, pitch)
     return (X0, Y0, X1, Y1)
 
 

@@ -361,6 +361,8 @@ def draw(params, layout, source):
     middle_y = snap((sheet[1] + sheet[3]) / 2)
     cell.label("OUT", tech.METAL4, sheet[0], middle_y, sheet[2], snap(middle_y + bus))
 
+    cell.vss_buses = [(x0, y_bottom, x1, y_top) for x0, x1 in (left_vss, right_vss)]
+
     # NETLIST
     ratio = int(params["ratio"])
     sub = cell.subckt
