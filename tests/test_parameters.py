@@ -77,7 +77,7 @@ def test_guard_ring_width_limit():
     ({"drain_track_width": 1.3}, "drain track carries 2.62 mA, over its limit of 2.6 mA"),
     ({"drain_strip_width": 0.26, "fingers": 10}, "drain strip under the row carries 0.525 mA, over its limit of 0.52 mA"),
     ({"strap_margin": 1.1}, "source strap, Metal3 and Metal4 carries 10.5 mA, over its limit of 7.2 mA"),
-    ({"device_current": 2.9}, "drain track carries 2.9 mA, over its limit of 2.8 mA"),
+    ({"device_current": 5.5}, "drain track carries 5.5 mA, over its limit of 5.4 mA"),
 ])
 def test_current_past_the_limit_stops_the_quad(change, message):
     with pytest.raises(ValueError, match=message):
