@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tile.toml
 
-.PHONY: all build netlists checks kit-lvs test signoff figures plots probe-extracted probe-levers clean
+.PHONY: all build netlists checks kit-lvs test signoff figures plots probe-extracted probe-levers probe-stage clean
 
 all: signoff
 
@@ -96,6 +96,19 @@ probe-levers: build
 	$(PROBE) settle ripple
 	$(PROBE) step ripple --steps 10p 20p
 	$(PROBE) points
+
+# The same levers on the stage's own extraction, which the benches' lengths and steps follow
+PROBE_STAGE := $(PROBE) --stage
+
+probe-stage: build
+	$(SIGNOFF) extract $(CONFIG) doubler
+	$(PROBE_STAGE) tune --corners slow tt fast
+	$(PROBE_STAGE) settle drive --step 10p
+	$(PROBE_STAGE) settle ripple --step 20p --settle 10n 20n 30n 40n 60n 80n
+	$(PROBE_STAGE) step drive --steps 10p 5p --limit 0.05
+	$(PROBE_STAGE) step ripple --steps 20p 5p --limit 0.05
+	$(PROBE_STAGE) points
+	$(PROBE_STAGE) time --benches tune
 
 clean:
 	rm -rf build

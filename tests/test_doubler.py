@@ -94,6 +94,7 @@ HEADER = """* {title} at tt
 .lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
+.option klu
 .temp 27
 .param vdd=1.2
 .param iref=50u
@@ -274,3 +275,10 @@ def test_tail_path_just_under_its_width_stops(key, width, message):
         doubler.check_currents(values, 10.5)
     values["layout"][key] = 10.5
     doubler.check_currents(values, 10.5)
+
+
+def test_cuts_just_short_of_the_tail_stop():
+    """Half of 0.4 mA a Via3 cut at 125 C: 13 cuts hold 2.6 mA, short of a device's 2.625 mA."""
+    with pytest.raises(ValueError, match=r"Via3 carries 2.62 mA at 125 C, over its limit of 2.6 mA"):
+        doubler._hold("Via3", 2.625, 13, tech.I_VIA)
+    doubler._hold("Via3", 2.625, 14, tech.I_VIA)

@@ -505,6 +505,13 @@ def _draw(cell, cells, counts, layout, tail_ma):
     bias_outline = bias.outline
     box(tech.METAL1, -0.5, snap(bias_outline[3] - 0.6), 0.5, snap(qy0 + 0.6))
     mirror_outline = tail.outline
+    # The bank's ring reaches the quad's on Metal2. On Metal1 the kit's flat LVS lost the bank's
+    # devices of bits 0, 1 and 3 (note Doubler stage, Layout).
+    for side in (-1, 1):
+        x0, x1 = sorted((snap(side * (qx1 - 4.0)), snap(side * (qx1 - 3.0))))
+        box(tech.METAL2, x0, snap(qy1 - 0.6), x1, snap(by0 + 0.6))
+        wiring.vias(cell, tech.VIA1, x0, snap(qy1 - 0.6), x1, qy1)
+        wiring.vias(cell, tech.VIA1, x0, by0, x1, snap(by0 + 0.6))
     box(tech.METAL1, snap(qx1 - 0.6), snap(qy0 + 1.0), snap(mirror_outline[0] + 0.6), snap(qy0 + 2.0))
     return locals()
 

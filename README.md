@@ -8,10 +8,10 @@ subcircuit from the same parameters (`design/*.toml`).
 
 So far the quad, the guard ring, the rppd bias resistor, the MIM capacitors, the tail mirror,
 the tuning bank and the stage's bias cell are drawn and checked (design notes Quad and guard
-ring, and Primitives). The doubler stage is a netlist of those cells, held to the
-specification's rows on its schematic by the drive, ripple and tune benches (design note
-Doubler stage), and the conduction-angle study, the network loss and the stage budget are in
-code (design note Conduction angle and network loss, and `etalon/analysis/budget.py`). The notes
+ring, and Primitives). The doubler stage places and routes those cells as one layout, and the
+drive, ripple and tune benches hold it to the specification's rows on its extracted netlist
+(design note Doubler stage). The conduction-angle study, the network loss and the stage budget
+are in code (design note Conduction angle and network loss, and `etalon/analysis/budget.py`). The notes
 are under `doc/`. Everything else stands in `signoff/pending`.
 
 ## Use
@@ -29,7 +29,8 @@ generator or of `design/*.toml`, `make checks` runs our own layout checks alone,
 in `PLOTS` of the Makefile with KLayout and the kit's layer properties to
 `doc/figures/CELL_layout.png`, and prints the command that made it.
 `make probe-extracted` and `make probe-levers` run the stage benches with every cell extracted,
-outside CI (design note Doubler stage, section Probe with every cell extracted).
+and `make probe-stage` runs them on the stage's own extraction, all outside CI (design note
+Doubler stage, sections Benches on the extracted stage and Probe with every cell extracted).
 
 The build needs Python 3.11 or newer with `venv`, and the packages of `pyproject.toml` from PyPI
 (klayout, gdstk, numpy, scipy, spicelib, pytest, and matplotlib for the figures), which are all
@@ -51,7 +52,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | etalon/ | the core: tech (layers and rules), netlist writer, cell object, `python -m etalon.build` |
 | etalon/primitives/ | mos rows, quad, guard_ring, resistor, mim, mirror, capbank, each drawing its layout and writing its netlist |
-| etalon/blocks/ | the stage and its bias cell, built from the primitives; the ROM will follow |
+| etalon/blocks/ | the stage, laid out from the primitives, and its bias cell; the ROM will follow |
 | etalon/checks/ | our own layout checks: gate centroid of the quad, guard ring closure, rppd body sizes, the kit's LVS runner |
 | etalon/analysis/ | conduction-angle currents and efficiencies, network loss, the stage budget, the deck runner, figures |
 | etalon/measure/ | the stage benches' figures from the waveforms each deck writes (tones, resonance), run by signoff after each deck |

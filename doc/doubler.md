@@ -8,10 +8,10 @@ where the tail mirror sinks 200 IREF, so the average current is set by the chip'
 and the conduction angle follows from the drive. The tank is the bench's inductor of 3.2 nH at
 each output with a fixed MIM, the drains and the 4-bit bank between OUTP and OUTN.
 
-So far the stage is a netlist of the tile's own cells (`etalon/blocks/doubler.py`, written to
-`netlist/doubler.spice`). Every cell it places is laid out and signed off on its own, and the
-stage's layout comes next. Until then signoff holds the stage's schematic to every row, and the
-extracted items wait in `signoff/pending`.
+The stage is laid out whole as the cell `doubler` (`etalon/blocks/doubler.py`, parameters in
+`design/doubler.toml`), which places the tile's own cells and routes them, and writes the layout,
+the SPICE view `netlist/doubler.spice` and the CDL view from the same parameters. signoff judges
+every row of the stage on the netlist that Magic extracts from it with R and C.
 
 ## Ports
 
@@ -34,13 +34,104 @@ extracted items wait in `signoff/pending`.
 | XR0 to XR270 | rbias | gate to GATE | 10 kohm |
 | XCSRC0, XCSRC1 | mim_couple | SRC to VSS | 4.0 pF in all |
 | XCGATE0 | mim_couple | GATE to VSS | 2.0 pF |
-| XCTANK | mim_tank | OUTP to OUTN | 5.72 um square, 50.0 fF |
+| XCTANK | mim_tank | OUTP to OUTN | 2.0 um square, 6.3 fF |
 | XBANK | capbank | OUTP, OUTN, TUNE0 to TUNE3 | 15 units of 83 fF pairs |
 
 The coupling capacitors put their top plate on the gate, so that the bottom plate's larger
 stray capacitance loads the 50 ohm drive and not the gate. The second harmonics of the two pairs
 cancel at SRC, so 4 pF there is enough. The counts live in `design/doubler.toml`, and the cells
 keep their sizes in their own files.
+
+## Layout
+
+![The doubler stage as drawn](figures/doubler_layout.png)
+
+The picture is drawn by `make plots` (`etalon.analysis.layout_plot`, KLayout's renderer with the
+kit's layer properties) from `build/gds/doubler.gds`. The cell is 244.9 um by 259.5 um inside its
+guard ring. The floorplan is built about the vertical axis x = 0:
+
+- The four coupling capacitors stand along the lower edge as two mirrored pairs, 0 and 180
+  degrees inside and 90 and 270 degrees outside, with their bottom plates on IN0 to IN270 out
+  over the ring. Each top plate drops to a Metal3 gate wire through a stack beyond its bottom
+  plate.
+- The four gate resistors and the bias cell stand in one row above them, the bias cell on the
+  axis. A Metal2 bus under the row carries GATE from the bias cell to every resistor and to the
+  gate decoupling capacitor.
+- The quad sits on the axis above the row, mirrored so that its gates face the row and its
+  drains face the tank. The 0 and 180 degree gate wires rise straight to their tracks 8 um each
+  side of the axis; the 90 and 270 degree wires come in from the outer capacitors and rise 17 um
+  each side.
+- OUTP takes the 0 and 180 degree drain tracks through a TopMetal1 strap right of the axis and
+  OUTN the 90 and 270 degree tracks left of it, each track through Via3 to TopVia1. From the
+  straps two TopMetal2 lines, mirror images of equal length, run up over the tank capacitor and
+  the bank to the far edge, where OUTP and OUTN are labelled. They land on the bank's TopMetal1
+  spines through TopVia2 at both ends of the spines. The bank is turned by 180 degrees, so that
+  its OUTP spine lies right of the axis and its TUNE lines run up to the far edge.
+- The fixed tank capacitor sits on the axis between the quad and the bank. Its bottom plate
+  reaches the OUTN strap on Metal5, and its top plate takes OUTP through TopVia2 and a
+  TopMetal2 spur.
+- The tail mirror stands right of the quad, turned so that its OUT sheets face the quad's
+  source strap. Its IREF, CASCODE and VSS buses are then on the right edge, where IREF and VSS
+  are labelled. CASCODE reaches the bias cell on Metal4 under the mirror.
+- The two source capacitors and the gate decoupling capacitor stand in a column left of the
+  bank, their top plates joined on TopMetal1 and dropped to SRC on Metal4, their bottom plates
+  tied to the stage's ring.
+- A p+ guard ring 2 um wide, with a contact every 2 um, closes around all of it. Every cell
+  keeps its own ring inside it.
+
+The placed cells carry no labels in the stage's layout, only the stage's own ports do, because
+the kit's flat LVS would otherwise name the stage's nets after the cells' ports.
+
+### Tail path
+
+The kit's maximum DC current densities (SG13G2 process specification, Section 2.15) hold for
+11 years at 105 C: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 and 16 mA/um on TopMetal1
+and TopMetal2, 0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2. The kit gives
+no figure at 125 C. Black's equation with the common textbook values for aluminium (a current
+exponent of 2 and 0.7 eV) gives about 1.7 times less current for the same life at 125 C, so the
+conductors that the stage draws for the tail current take half of the kit's figures. The
+generator stops with a ValueError when one of them falls short, at the fast corner's 10.5 mA
+of tail and 2.625 mA in each device.
+
+| conductor | current | drawn | half the kit's figure |
+|---|---|---|---|
+| quad drain track, Metal3 | 2.625 mA | 2.7 um | 2.7 mA |
+| Via3 and Via4 onto each drain track | 2.625 mA | 48 cuts each | 9.6 mA |
+| TopVia1 onto each drain track | 2.625 mA | 12 cuts | 8.4 mA |
+| TopVia2 onto each drain strap | 5.25 mA | 8 (OUTP) and 12 (OUTN) cuts | 40 and 60 mA |
+| quad source strap, Metal3 and Metal4, with Metal5 over it | 10.5 mA | 3 + 3 + 5.0 um | 11 mA |
+| Via4 from the strap to its Metal5, in five patches | 10.5 mA | 120 cuts | 24 mA |
+| Via4 from that Metal5 onto the mirror's OUT sheet | 10.5 mA | 80 cuts | 16 mA |
+| SRC bus to the mirror, Metal4 | 10.5 mA | 11 um | 11 mA |
+| the mirror's VSS sheets, Metal4 | 10.5 mA | at least 11 um | 11 mA |
+
+The quad's drain tracks were widened from 1.4 um to 2.7 um for this, which moved the tank down
+by 1.3 % (tune at slow, tt and fast on the extracted stage). The conductors inside the mirror
+and the quad (the mirror's VSS buses and tie strips, the quad's drain strips) are checked by
+their own generators at the kit's 105 C figures, not at half of them. On the stage the mirror's
+VSS buses carry less than their share, since Metal4 sheets take the current off them at six
+patches of Via3.
+
+### Checks
+
+| check | stage |
+|---|---|
+| signoff DRC (the kit's KLayout decks) | clean |
+| signoff LVS (Magic and netgen) | clean |
+| the kit's KLayout LVS from `netlist/doubler.cdl`, `make kit-lvs` | match, 5.5 s |
+| ring closure, `python -m etalon.checks.ring build/gds/doubler.gds` | one ring around all 457 gates |
+
+The CDL view carries the subcircuits of the placed cells, because the kit's deck reads one
+file; the SPICE view holds the stage's subcircuit alone, as the benches load every cell's own
+view beside it.
+
+While the stage was drawn, the kit's flat LVS extracted no switch and no DC-path rppd of bank
+bits 0, 1 and 3, and put TUNE0, TUNE1 and TUNE3 on VSS, as long as one Metal1 path joined the
+stage's ring, the resistors' rings, the quad's ring and the bank's ring. Cutting any link of that
+path, or the stage's ring anywhere, brought all 32 segments back, and signoff's LVS matched
+either way. Without the link, signoff's LVS failed the stage, because the bank then reached VSS
+only through the substrate. The bank's ring now reaches the quad's ring on Metal2, through Via1
+at both ends, and both LVS runs match. The cause in the kit's deck was not found (DR-20).
 
 ## Bias
 
@@ -108,10 +199,11 @@ angle.
 ## Tuning
 
 The tune bench injects 1 A between OUTN and OUTP with the inductors and the load on, sweeps 1.8
-to 3.2 GHz in 5 MHz steps for each code, and `etalon.measure.resonance` takes the zero-phase
-frequency of V(OUTP) - V(OUTN) and the capacitance Im(Y)/w at 2.4 GHz. A unit test reruns the
-tune bench at tt on the stage schematic and fails if the drive and ripple benches' code is not
-the nearest one to 2.4 GHz.
+to 3.2 GHz in 25 MHz steps for each code (57 points, 5 MHz until the stage was drawn), and
+`etalon.measure.resonance` takes the zero-phase frequency of V(OUTP) - V(OUTN) and the
+capacitance Im(Y)/w at 2.4 GHz. A unit test extracts the stage with `signoff extract`, reruns the
+tune bench at tt on that netlist and fails if the drive and ripple benches' code is not the
+nearest one to 2.4 GHz.
 
 The tank was first sized on the schematic: 2.5 nH, which needs 1.76 pF per side at 2.4 GHz, and
 a fixed MIM of 14.8 um square (331 fF differential). The probe with every cell extracted (below)
@@ -140,15 +232,40 @@ tank of the first plan, as their reference.
 | every cell extracted, 3fc747c | 2.5 nH | 14.8 um | 2.321 GHz (-3.3 %) | 2.195 GHz (-8.5 %) | 0 |
 | schematic, f346c88 | 3.2 nH | 5.72 um | 2.954 GHz | 2.387 GHz (-0.55 %) | 12 |
 | every cell extracted, f346c88 | 3.2 nH | 5.72 um | 2.514 GHz (+4.7 %) | 2.232 GHz (-7.0 %) | 5 |
+| stage extracted, working tree before 2485e6f | 3.2 nH | 5.72 um | 2.480 GHz (+3.3 %) | 2.207 GHz (-8.1 %) | 4 |
+| stage extracted, working tree before 2485e6f, 1.4 um drain tracks | 3.2 nH | 3.15 um | 2.559 GHz (+6.6 %) | 2.252 GHz (-6.2 %) | 6 |
+| stage extracted, 2485e6f | 3.2 nH | 2.0 um | 2.550 GHz (+6.3 %) | 2.243 GHz (-6.5 %) | 6 |
 
 The schematic figures are from `signoff sim signoff/tile.toml tune --schematic`, the extracted
 ones from the probe's tune command. On the cells extracted, code 0 at slow is 4.7 % above 2.4 GHz
 against the 3 % asked for, which leaves 1.7 % for the stage's own wiring, and code 15 at fast is
 7.0 % below. The schematic's code 15 at fast is 13 MHz (0.55 %) under its limit: that row is
 now the tightest of the stage, and it binds only until the stage is judged on its extraction.
-The drive and ripple benches hold code 12, the schematic's nearest code at tt (2.388 GHz). On
-the cells extracted code 12 sits at 2.214 GHz at tt and code 5 is nearest, so the stage layout
-picks the drive code again on its own extraction.
+The drive and ripple benches first held code 12, the schematic's nearest code at tt (2.388 GHz).
+
+The stage's own wiring moved the tank down once more: with the 5.72 um MIM the extracted stage
+read code 0 at 2.480 GHz at slow and code 15 at 2.207 GHz at fast, 3.3 % and 8.1 % from 2.4 GHz.
+The fixed MIM was cut to 3.15 um and then, after the drain tracks were widened for the tail
+current (Layout, Tail path), to 2.0 um square, 6.32 fF by hand, which leaves 6.3 % and 6.5 % on
+the two sides. The extracted stage rows come from `signoff sim signoff/tile.toml tune --corner
+slow,tt,fast`; the first two ran on working trees that were not committed as such (the stage as
+it stood before commit 2485e6f, with the MIM and drain tracks named), and the last on commit
+2485e6f. The drive and ripple benches now hold code 6, the nearest code at tt on the extracted stage (2.392 GHz; code 5 reads
+2.423 GHz). The tank's own row, mim_tank, holds the hand value times the MIM corners with 2 fF
+of plate wiring on top (5.69 to 8.95 fF); the mim bench read 6.81 fF at tt, 7.42 fF at slow and
+6.21 fF at fast on its extraction.
+
+On commit 2485e6f the tune bench on the extracted stage read, code by code:
+
+| code | slow | tt | fast |
+|---|---|---|---|
+| 0 | 2.5500 GHz | 2.5923 GHz | 2.6405 GHz |
+| 3 | 2.4359 | 2.4869 | 2.5446 |
+| 6 | 2.3341 | 2.3916 | 2.4569 |
+| 9 | 2.2447 | 2.3072 | 2.3784 |
+| 12 | 2.1656 | 2.2318 | 2.3076 |
+| 15 | 2.0946 | 2.1638 | 2.2433 |
+| step_min_lsb | 0.9646 | 0.9626 | 0.9605 |
 
 ## Results
 
@@ -221,9 +338,60 @@ minutes on 8 cores, inside the 60. Without the levers the three benches alone ta
 core-minutes and the whole run about 350, about 50 minutes. The extraction and DRC of the stage
 itself are not in either figure.
 
+## Benches on the extracted stage
+
+The drive, ripple and tune benches keep their meaning on the extracted stage; what changed is
+their length, step and sweep, each from a comparison on the extracted stage itself. The probe's
+commands below take `--stage`, which runs them on `build/extracted/doubler.spice` (from
+`signoff extract signoff/tile.toml doubler`, checked to be newer than the stage's layout and to
+hold the schematic's ports) in place of the schematic with extracted cells; `make probe-stage`
+runs them all. Every figure here is from those commands at tt on commit 8c7dcd1, one ngspice
+thread each, KLU, with four or five runs beside each other.
+
+| bench | before | now | comparison on the extracted stage |
+|---|---|---|---|
+| drive | 40 ns settling, 5 ps | 10 ns settling, 10 ps | pout 0.017 dB against the window 40 ns later; 5 ps against 10 ps 0.011 dB in pout and 0.018 dB in fund_rej |
+| ripple | 40 ns settling, 5 ps | 40 ns settling, 20 ps | 5 ps against 20 ps 0.045 dB in the spur; no settling up to 80 ns holds 0.05 dB |
+| tune | 281 points | 57 points | worst code 17 kHz against 281 points |
+
+Settling of drive. pout over the 20 ns window from 10, 20, 30 and 40 ns read 0.5883, 0.5800,
+0.5762 and 0.5733 dBm, and 40 ns later 0.5709, 0.5690, 0.5675 and 0.5663 dBm, so every settling
+holds 0.05 dB and the bench takes 10 ns. fund_rej_db moved 0.23 dB and drain_eff_pct 0.004
+points from 10 ns to the later window.
+
+Settling of ripple. The spur over the 100 ns window (one 10 MHz period) from 10, 20, 30, 40, 60
+and 80 ns read 54.30, 55.24, 56.12, 56.85, 57.05 and 56.38 dBc, and 40 ns later 57.17, 57.05,
+56.64, 56.38, 56.14 and 56.28 dBc: none holds 0.05 dB. After 30 ns the spur wanders between 56.1
+and 57.2 dBc without settling further. The tail's reference node is a likely cause, by hand: the
+mirror level's 201 gates of 16 um by 1 um hold some 25 pF on IREF, driven through 1/gm of the
+reference, about 1.6 kohm at 50 uA, so about 40 ns, and the tail current that follows it moves the
+carrier, whose drift leaks into the bins beside it. No run has separated the two. The bench keeps
+its 40 ns; the spur stands about 16 dB above its limit of 40 dBc, so a wander of 1 dB does not
+decide the row, but the 0.05 dB test is not met and stays a miss of this stage.
+
+5 ps as the second simulation. Drive at 5 ps read pout 0.5990 dBm and fund_rej 49.344 dB against
+0.5883 dBm and 49.326 dB at 10 ps; ripple at 5 ps read the spur at 56.892 dBc against 56.847 dBc
+at 20 ps. All three are within 0.05 dB; the spur by the least margin.
+
+| bench at tt | run | CPU time |
+|---|---|---|
+| drive, 30 ns at 10 ps | `step drive --steps 10p 5p` | 50.2 s (90.5 s at 5 ps) |
+| ripple, 140 ns at 20 ps | `step ripple --steps 20p 5p` | 130.0 s (388.4 s at 5 ps) |
+| tune, 57 points | `time --benches tune` | 35.1 s |
+| drive, 100 ns at 10 ps, for the settling | `settle drive` | 157.1 s |
+
+The extracted stage holds 457 PSP instances, 110 cap_cmim, 50 rppd, 9,361 resistors and 1,332
+capacitors. On the stage as it stood before commit 2485e6f (the 5.72 um MIM, code 12), 6,436 of 9,375
+resistors were on VSS, and a trial with every VSS node of a drive run joined into one took 51.8 s
+against 90.5 s for 60 ns at 10 ps, with pout 0.005 dB apart, so the VSS network is close to half
+of each run's cost. Of those, about 2,250 are the cells' own; sparser
+contacts in the stage's ring and fewer vias in the mirror's VSS sheets did not bring the count
+down (6,290 to 6,935 in the trials), and the cause in Magic's resistance extraction was not
+found.
+
 ## Probe with every cell extracted
 
-Until the stage is drawn, its benches run on the stage schematic with each cell's extracted
+Before the stage was drawn, its benches ran on the stage schematic with each cell's extracted
 netlist in place of its schematic. `benches/probes/extracted_stage.py` takes the subcircuit
 `doubler` from `netlist/doubler.spice` and every cell that it places from `build/extracted/`,
 where `signoff extract signoff/tile.toml CELL` writes each cell flat with the schematic's port

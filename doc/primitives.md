@@ -122,11 +122,12 @@ fixed tank capacitor between OUTP and OUTN.
 
 | parameter | unit | mim | mim_couple | mim_tank |
 |---|---|---|---|---|
-| w, along x | um | 7.4 | 36.5 | 5.72 |
-| l, along y | um | 7.4 | 36.5 | 5.72 |
+| w, along x | um | 7.4 | 36.5 | 2.0 |
+| l, along y | um | 7.4 | 36.5 | 2.0 |
 
 The tank MIM was 14.8 um square (331 fF) until the tank was centred on the extracted cells with
-3.2 nH in the benches (DR-13, design note Doubler stage, Tuning).
+3.2 nH in the benches, then 5.72 um, and it is now 2.0 um square, centred on the extracted stage
+(DR-13, design note Doubler stage, Tuning).
 
 | port | layer | description |
 |---|---|---|
@@ -163,7 +164,7 @@ corner, scaled by 0.9 at cap_bcs and 1.1 at cap_wcs:
 |---|---|---|---|
 | mim | 82.14 fF | 1.18 fF | 83.32 fF |
 | mim_couple | 1998.4 fF | 5.84 fF | 2.004 pF |
-| mim_tank | 49.08 fF | 0.92 fF | 49.99 fF |
+| mim_tank | 6.00 fF | 0.32 fF | 6.32 fF |
 
 ### Results
 

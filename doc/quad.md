@@ -37,21 +37,24 @@ needs 0.3 um), L under 0.13 um, and a finger too short for the source strap's vi
 
 The tail of the stage is 200 IREF, so each device carries 2.625 mA on average at the fast corner
 (52.5 uA of IREF). The kit's technology LEF allows 1 mA per um of Metal1, 2 mA per um of Metal2
-to Metal4 and 0.4 mA per via. A 0.26 um Metal1 strip alone would carry 0.5 mA per drain, twice
+to Metal4 and 0.4 mA per via, the maximum current densities of the SG13G2 process specification
+(Section 2.15), which hold for 11 years at 105 C. The drain tracks are 2.7 um wide, so that a
+device's current takes half of that figure, as the stage's tail path does for 125 C (design note
+Doubler stage, Tail path); they were 1.4 um until the stage was drawn. A 0.26 um Metal1 strip alone would carry 0.5 mA per drain, twice
 its limit, so each drain is Metal1 and Metal2 stacked over the diffusion with Via1 along its
-length, and leaves on a 0.5 um Metal2 strip with three Via2 down onto its Metal3 track. The
+length, and leaves on a 0.5 um Metal2 strip with seven Via2 down onto its Metal3 track. The
 generator refuses widths that cannot carry `device_current`. At 20 fingers each drain strip
 carries a tenth of the device's current:
 
 | conductor | current | limit |
 |---|---|---|
-| drain track, Metal3, 1.4 um | 2.625 mA | 2.8 mA |
+| drain track, Metal3, 2.7 um | 2.625 mA | 5.4 mA |
 | drain strip over the row, Metal1 and Metal2, 0.26 um | 0.263 mA | 0.78 mA |
 | drain strip under the row, Metal2, 0.5 um | 0.263 mA | 1.0 mA |
-| Via2 onto a drain track, 3 cuts | 0.263 mA | 1.2 mA |
+| Via2 onto a drain track, 7 cuts | 0.263 mA | 2.8 mA |
 | source strap, Metal3 and Metal4, 3 um each | 10.5 mA | 12 mA |
 
-Contacts carry no limit in the technology LEF and are not checked.
+Contacts carry no limit in the technology LEF and are not checked; the process specification gives 0.3 mA a contact, and each drain's 0.263 mA spreads over its column of contacts.
 
 ## Checks and figures
 
