@@ -63,9 +63,8 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        step, and settling is fixed at the source (DR-2), not by longer runs.
      - The timed whole run of signoff written into the notes at each block and held against the
        budget table of the architecture. The note Doubler stage (Run time) gives the time of each
-       bench: in ``.ci/run`` on commit ac5077d the three stage benches took 22.0 core-minutes on
-       the schematic and the whole run 28.5 core-minutes on 8 cores. The extracted stage's
-       budget follows DR-16.
+       bench: in ``.ci/run`` on commit 4e7da23 the three stage benches took 145.6 core-minutes
+       on the extracted stage and the whole run 158.7 core-minutes, 24 min 37 s on 8 cores.
    * - DR-5
      - Halving the 0 degree device from 10 to 5 fingers cannot be drawn in the common-centroid
        pattern, so the half_width fault would end in a generator error or an LVS short.
@@ -73,8 +72,11 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - The fault ties half of the device's gate fingers to VSS in the generator, in both
        views. The row primitive takes a gate net for every finger, so the pattern stays legal.
      - ``tests/test_mos.py`` draws a row with fingers on VSS and reads their nets back from the
-       GDS; the half_width fault entry, with LVS clean in the planted copy, comes with the
-       stage layout.
+       GDS. The half_width fault (``tests/faults/half_width.patch``) ties the outer finger of
+       each of the ten 0 degree units to VSS in both views, so the device's centroid stays on
+       the row's centre; in a planted copy the quad stays clean in DRC and LVS and the
+       schematic read 20.2 dB at tt against 97.3 dB. On the extracted stage the [[fault]]
+       entry holds spec:fund_rejection (note Doubler stage, Results).
    * - DR-6
      - The bank's off capacitance and the loss of its rppd DC paths were in no budget. With
        200 kohm paths a bit is 14.6 fF off, the span falls to plus and minus 9.3 % and
@@ -170,7 +172,10 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - ``signoff extract`` on commit f346c88: mirror 253 PSP instances and 2,596 resistors, bank
        120 and 1,320, the stage's cells 457 in all. The probe with every cell extracted timed
        drive, ripple and tune at tt (note Doubler stage, Bench times with every cell extracted).
-       The run of the extracted stage at 5 ps against 10 ps comes with the stage layout.
+       On the extracted stage (457 PSP instances, 9,361 resistors) the drive bench at 5 ps read
+       pout 0.011 dB and fund_rej 0.018 dB from 10 ps, and ripple at 5 ps the spur 0.045 dB
+       from 20 ps (probe ``--stage`` on commit 8c7dcd1, note Doubler stage, Benches on the
+       extracted stage).
    * - DR-13
      - Extraction moved the tank down: with every cell extracted code 0 fell to 2.321 GHz at
        slow and code 15 to 2.195 GHz at fast. A smaller fixed MIM alone cannot hold 3 % on both
@@ -182,8 +187,11 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
        The drive and ripple benches hold code 12, the schematic's nearest code at tt.
      - The probe's tune command with every cell extracted on commit f346c88: code 0 at slow
        2.514 GHz (+4.7 %), code 15 at fast 2.232 GHz (-7.0 %). ``signoff sim`` of tune on the
-       stage schematic: code 15 at fast 2.387 GHz, code 0 at slow 2.954 GHz. The extracted
-       stage comes with the stage layout, which re-centres the MIM on its own wiring.
+       stage schematic: code 15 at fast 2.387 GHz, code 0 at slow 2.954 GHz. The stage's own
+       wiring took code 0 at slow to 2.480 GHz, and the MIM was re-centred on the extracted
+       stage to 2.0 um square (6.32 fF): code 0 at slow 2.550 GHz (+6.3 %), code 15 at fast
+       2.243 GHz (-6.5 %), the drive and ripple benches on code 6. tune_top, tune_bottom and
+       tune_step on the extracted stage at every corner and sample in ``.ci/run``.
    * - DR-14
      - The kit's KLayout LVS deck read our rppd as a wire, because PolyRes was not drawn, so
        rbias, bias and capbank failed it while signoff's DRC and LVS passed.
@@ -193,8 +201,8 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - ``make kit-lvs`` in ``make test``: all nine drawn cells match (run on commit 3fc747c,
        35.7 s). ``tests/test_kitlvs.py`` holds that a device one grid step wider, a segment one
        step longer, a renamed port, a missing GDS, a run folder without a verdict line and a
-       listed cell that matches fail. The stage waits for its layout in
-       ``unbuilt:check:kit_lvs``.
+       listed cell that matches fail. Since the stage was drawn, ``make kit-lvs`` covers it as
+       well: ten cells match (commit 4e7da23), and ``unbuilt:check:kit_lvs`` is dropped.
    * - DR-15
      - A mirror with wider output fingers than its reference misses its ratio by up to a
        factor of 2, because the kit's current per micron changes by about 47 % between 2 um and
@@ -217,8 +225,11 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - The probe's times at tt (drive 77.0 to 84.7 s, ripple 159 to 200 s, tune 35 to 47 s)
        and levers (drive settling 10 ns, ripple at 20 ps, tune at 57 points) in the note Doubler
        stage (Budget): 298 core-minutes for the three benches as committed, 164 with the
-       levers. The ripple spur holds 0.05 dB with no settling up to 40 ns, which the stage
-       layout has to answer. The timed whole run with the extracted stage comes with it.
+       levers. On the extracted stage drive takes 10 ns of settling (0.017 dB), ripple 20 ps
+       (0.045 dB from 5 ps) and tune 57 points (17 kHz); the ripple spur holds 0.05 dB with no
+       settling up to 80 ns, wandering by about 1 dB after 30 ns, so the bench keeps its
+       40 ns. The timed whole run with the extracted stage is in the note Doubler stage,
+       Run time.
    * - DR-17
      - PolyRes over the whole resistor box gives the kit's deck one device with 8 ports, and
        PolyRes over each segment's whole poly gives segments of 5.15 um, not 4.65 um, with
@@ -245,8 +256,33 @@ the block's row in ``signoff/pending`` carries the rule until it is built.
      - moderate
      - None in this issue; the row is stretch and gates nothing. Power regained at slow (a short
        OUTP and OUTN route, the tank re-centred) counts twice.
-     - drain_efficiency on the extracted stage at every corner, with the stage layout. At tt the
-       probe with every cell extracted read 9.29 % on the detuned code 12.
+     - drain_efficiency on the extracted stage at every corner: 8.51 % at sf_hot and 8.59 % at
+       slow at worst, 9.41 % at tt (``.ci/run`` on commit 4e7da23, code 6), so the stretch row
+       is met.
+
+DR-20 was found while the stage was drawn, with the kit's KLayout LVS deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-20
+     - With one Metal1 path from the stage's ring through the resistors', the quad's and the
+       bank's rings, the kit's flat LVS extracted no switch and no DC-path rppd of bank bits
+       0, 1 and 3 and put TUNE0, TUNE1 and TUNE3 on VSS, while signoff's LVS matched. Cutting
+       the path took the bank's VSS to the substrate alone, which signoff's LVS refuses. The
+       cause in the deck was not found.
+     - moderate
+     - The bank's ring reaches the quad's ring on Metal2, with Via1 at each end, and no Metal1
+       joins them. The placed cells carry no labels in the stage, so that the kit's deck names
+       the stage's nets after its own ports only.
+     - ``make kit-lvs`` on the stage (match) and signoff's LVS of the stage, both in
+       ``.ci/run``; ``tests/test_doubler.py`` holds that no placed cell carries a label.
 
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the

@@ -269,74 +269,76 @@ On commit 2485e6f the tune bench on the extracted stage read, code by code:
 
 ## Results
 
-From `.ci/run` on a clean clone of commit ac5077d (its `make test` and `signoff run
-signoff/tile.toml`, last line SIGNOFF OPEN), on the stage's schematic (the cells' netlists under
-`netlist/`), with 3.2 nH, the 5.72 um fixed MIM and code 12. The benches are `benches/drive.sp`
-(40 ns to settle, then 24 periods of 1.2 GHz), `benches/ripple.sp` (40 ns, then one 10 MHz
-period) and `benches/tune.sp`, with `etalon.measure.spectrum` taking the tones.
+From `.ci/run` on a clean clone of commit 4e7da23 (its `make test` and `signoff run
+signoff/tile.toml`), on the netlist that Magic extracted from the stage with R and C, with
+3.2 nH, the 2.0 um fixed MIM and code 6. The benches are `benches/drive.sp` (10 ns to settle,
+then 24 periods of 1.2 GHz, 10 ps steps), `benches/ripple.sp` (40 ns, then one 10 MHz period,
+20 ps steps) and `benches/tune.sp` (57 points), with `etalon.measure` taking the tones and the
+resonances. Every binding row of the stage passed at the five corners and in all 40 samples;
+the run ended in SIGNOFF FAIL only because the stage's rows still stood in `signoff/pending`,
+which signoff refuses once nothing fails under them, and they were removed after it.
 
-| figure | tt | slow | fast | sf_hot | fs_cold | row |
-|---|---|---|---|---|---|---|
-| fund_rej_db | 97.3 | 94.9 | 98.9 | 95.7 | 97.4 | at least 25 |
-| pout_dbm | +0.75 | -0.33 | +1.38 | -0.33 | +1.43 | at least -3 |
-| idd_ma | 10.33 | 9.82 | 10.93 | 9.86 | 10.87 | at most 12 |
-| spur_dbc | 57.2 | 58.0 | 57.3 | 56.9 | 57.7 | at least 40 |
-| f_top_ghz | 3.017 | 2.954 | 3.080 | 3.023 | 3.007 | at least 2.4 |
-| f_bottom_ghz | 2.285 | 2.196 | 2.387 | 2.293 | 2.279 | at most 2.4 |
-| step_min_lsb | 0.989 | 0.990 | 0.988 | 0.989 | 0.989 | at least 0.5 |
-| iref_headroom_v | 0.861 | 0.737 | 0.997 | 0.760 | 0.976 | at least 0.3 |
-| drain_eff_pct | 9.80 | 8.90 | 9.77 | 8.88 | 9.92 | at least 8 (stretch) |
+| figure | tt | slow | fast | sf_hot | fs_cold | least over 40 samples | greatest | row |
+|---|---|---|---|---|---|---|---|---|
+| fund_rej_db | 49.33 | 49.51 | 49.14 | 49.24 | 49.39 | 43.05 | 56.05 | at least 25 |
+| pout_dbm | +0.59 | -0.41 | +1.21 | -0.45 | +1.26 | +0.45 | +0.85 | at least -3 |
+| idd_ma | 10.36 | 9.99 | 10.93 | 9.99 | 10.86 | 10.14 | 10.78 | at most 12 |
+| spur_dbc | 56.85 | 57.44 | 56.61 | 56.91 | 56.94 | 56.51 | 57.10 | at least 40 |
+| f_top_ghz | 2.592 | 2.550 | 2.640 | 2.601 | 2.585 | 2.590 | 2.594 | at least 2.4 |
+| f_bottom_ghz | 2.164 | 2.095 | 2.243 | 2.173 | 2.158 | 2.162 | 2.165 | at most 2.4 |
+| step_min_lsb | 0.963 | 0.965 | 0.960 | 0.963 | 0.962 | 0.960 | 0.966 | at least 0.5 |
+| iref_headroom_v | 0.854 | 0.729 | 0.990 | 0.752 | 0.969 | | | at least 0.3 |
+| drain_eff_pct | 9.41 | 8.59 | 9.40 | 8.51 | 9.53 | | | at least 8 (stretch) |
 
-The closest rows are tune_bottom at fast (2.387 GHz, 0.55 % under its limit, the price of
-centring the tank on the extracted cells), output power at slow (2.67 dB over) and supply current
-at fast (1.07 mA under). Over 40 mismatch samples at tt:
+The worst corner of each row: fund_rejection 49.14 dB at fast (43.05 dB in the worst sample),
+pout -0.45 dBm at sf_hot, supply current 10.93 mA at fast, the spur 56.61 dBc at fast,
+tune_top 2.550 GHz at slow (6.3 % above 2.4 GHz), tune_bottom 2.243 GHz at fast (6.5 % below),
+tune_step 0.960 LSB at fast and the IREF headroom 0.729 V at slow. The closest rows are now the
+supply current at fast (1.07 mA under its limit) and the output power at sf_hot (2.55 dB over).
+The drain efficiency, a stretch row, is 8.51 % at sf_hot, against the 7.9 % that DR-19 feared.
 
-| figure | least | greatest |
+Extraction costs the rejection about 48 dB against the schematic's 97 dB: the quad's layout and
+its wiring now set the floor of that row, as DR-12's probe found, and mismatch takes it down by
+another 6 dB at worst. It keeps 18 dB over its limit. Against the schematic (`.ci/run` of commit
+ac5077d, code 12, 5.72 um MIM), pout fell by 0.16 dB at tt and by 0.08 dB at slow.
+
+The wiring capacitance of the stage is 3287 fF in all (signoff's figure doubler.wiring_fF). Of
+it, the capacitors of the extracted netlist that touch OUTP sum to 160.9 fF and those that touch
+OUTN to 161.5 fF, 66.0 fF of which lie between the two (summed from signoff's netlist
+`build/signoff/tile/netlists/doubler.spice` of the same run). The two outputs differ by 0.4 %.
+
+The faults in the same run, on the planted copies extracted afresh:
+
+| fault | caught by | reading |
 |---|---|---|
-| fund_rej_db | 45.2 | 70.4 |
-| pout_dbm | +0.61 | +0.93 |
-| idd_ma | 10.12 | 10.61 |
-| spur_dbc | 56.9 | 57.5 |
-| f_top_ghz | 3.015 | 3.018 |
-| f_bottom_ghz | 2.284 | 2.286 |
-| step_min_lsb | 0.986 | 0.991 |
+| half_width | spec:fund_rejection | 18.29 dB at slow, 18.29 to 20.67 dB over the five corners |
+| ring_gap | `python -m etalon.checks.ring build/gds/doubler.gds` | exit 1, "no closed p+ ring encloses all 457 gates" |
+| cut_unit_cap | spec:capbank_step | 0.054 LSB at slow |
+| cut_unit_cap_tune | spec:tune_step | 0.052 LSB at slow, 0.052 to 0.059 LSB |
 
-Mismatch costs the rejection most, because the pairs' cancellation is what the row measures,
-and it moves the supply current by the tail mirror's spread of about 1.2 %. The cut_unit_cap
-fault, which leaves one MSB unit out of the bank in both views, reads 0.030 LSB on tune_step at
-slow in the same run (0.030 to 0.035 LSB over the five corners), so the row catches it; the
-bank's own capbank_step reads 0.054 LSB at slow on the extracted bank.
-
-The 3.2 nH tank moved the schematic's figures little against the 2.5 nH tank of commit 707f289:
-pout +0.75 dBm against +0.55 dBm at tt and -0.33 against -0.56 dBm at slow. The larger Q w L
-accounts for 0.19 dB of it (46.0 ohm against 45.0 ohm on each side).
-
-The unit tests run the drive bench at tt and hold the fundamental 60 dB down in its first
-window (DR-2), and compare idd_ma with the branches of an operating point (the tail through the
-inductors, the divider through a sense source, and IREF) within 2 %.
+The unit tests still run the drive bench at tt on the schematic and hold the fundamental 60 dB
+down in its first window (DR-2), and compare idd_ma with the branches of an operating point
+within 2 %. A unit test extracts the stage and holds the benches' code to the tune bench's
+nearest code at tt on that netlist.
 
 ## Run time
 
-Per run, on the schematic, from the run folders of the same signoff run (each timed from the
-writing of its deck to the last write of its log): drive 8.7 s on average (17.0 s at most),
-ripple 18.1 s (21.0 s), tune 2.4 s (3.4 s). With five corners and 40 samples the three benches
-took 22.0 core-minutes, and the mirror's extracted bench, which carries the bias cell, another
-1.2. `.ci/run` on the clean clone took 6 min 16 s of wall time, of which `make test` 372 s, and
-1649.9 s of user and 59.3 s of system time under `/usr/bin/time`, 28.5 core-minutes on 8 cores.
-The same measure of `make test` on commit b133492, before this issue's cells, was 12 min 57 s and
-72.5 core-minutes, with other runs starting on the machine during it; the mirror's extracted
-bench was 33.7 of them.
+Per run, from the run folders of the same `.ci/run` (each timed from the writing of its deck to
+the last write of its figures), with eight runs beside each other:
 
-The whole run with the extracted stage, from the budget of the probe below: the rest of today's
-run (28.5 less the 22.0 of the schematic's stage benches, so 6.5 core-minutes, 7.8 with 20 %),
-the three benches with their levers (163.6), the two stage faults on the extracted stage at
-five corners each (half_width on drive and cut_unit_cap on tune, 2 x 5 runs of 40 and 31 s with
-20 %, 7.1), one 5 ps drive run (about 2 core-minutes with 20 %), and the ROM and coexist at the
-architecture's estimate (30, not measured), come to about 210 core-minutes. The spec step of
-today's run kept 7.5 cores busy (22 core-minutes of benches in 191 s), so that is about 30
-minutes on 8 cores, inside the 60. Without the levers the three benches alone take 298
-core-minutes and the whole run about 350, about 50 minutes. The extraction and DRC of the stage
-itself are not in either figure.
+| bench, on the extracted stage | runs | per run | at most | core-minutes | budget from the probe, with 20 % |
+|---|---|---|---|---|---|
+| drive | 45 | 44.3 s | 48 s | 33.2 | 36.1 |
+| ripple | 45 | 117.1 s | 128 s | 87.8 | 99.4 |
+| tune | 45 | 32.8 s | 37 s | 24.6 | 28.1 |
+| the three | | | | 145.6 | 163.6 |
+
+The architecture's table gives the three benches 190 core-minutes. `.ci/run` took 24 min 37 s
+of wall time (`make test` 1475 s), and 9421.9 s of user and 97.8 s of system time under
+`/usr/bin/time`, 158.7 core-minutes on 8 cores. The budget written from the probe came to about
+210 core-minutes with the ROM and coexist benches at the architecture's 30, so about 180
+without them; the run is inside it. The faults took 150 s of wall time in the run. On a machine
+with 2 cores the same run would take about 80 minutes and miss the 60.
 
 ## Benches on the extracted stage
 
@@ -380,14 +382,14 @@ at 20 ps. All three are within 0.05 dB; the spur by the least margin.
 | tune, 57 points | `time --benches tune` | 35.1 s |
 | drive, 100 ns at 10 ps, for the settling | `settle drive` | 157.1 s |
 
-The extracted stage holds 457 PSP instances, 110 cap_cmim, 50 rppd, 9,361 resistors and 1,332
-capacitors. On the stage as it stood before commit 2485e6f (the 5.72 um MIM, code 12), 6,436 of 9,375
-resistors were on VSS, and a trial with every VSS node of a drive run joined into one took 51.8 s
-against 90.5 s for 60 ns at 10 ps, with pout 0.005 dB apart, so the VSS network is close to half
-of each run's cost. Of those, about 2,250 are the cells' own; sparser
-contacts in the stage's ring and fewer vias in the mirror's VSS sheets did not bring the count
-down (6,290 to 6,935 in the trials), and the cause in Magic's resistance extraction was not
-found.
+The extracted stage of the `.ci/run` of commit 4e7da23 holds 457 PSP instances, 110 cap_cmim,
+50 rppd, 9,527 wiring resistors and 1,332 capacitors. Most resistors are on VSS. On the stage as
+it stood before commit 2485e6f (the 5.72 um MIM, code 12), 6,436 of 9,375 resistors were on VSS,
+and a trial with every VSS node of a drive run joined into one took 51.8 s against 90.5 s for
+60 ns at 10 ps, with pout 0.005 dB apart, so the VSS network is close to half of each run's cost.
+About 2,250 of those resistors are the cells' own. Sparser contacts in the stage's ring and
+fewer vias in the mirror's VSS sheets did not bring the count down (6,290 to 6,935 in the
+trials), and the cause in Magic's resistance extraction was not found.
 
 ## Probe with every cell extracted
 
@@ -402,8 +404,8 @@ another order than the schematic's.
 The committed decks of drive, ripple and tune run under a header that loads the kit's corner
 models as signoff does. The corner's supply, temperature and IREF are read from the locked
 limits file. The header adds `.options klu`, and a run fails unless ngspice reports KLU as its
-only solver. Transients take a 10 ps maximum step in place of the decks' 5 ps, and every run
-uses one ngspice thread. Each run has its own folder under `build/probes/` with its deck, cells,
+only solver. Transients take the maximum step given on the command line (10 ps unless told)
+in place of the deck's own, and every run uses one ngspice thread. Each run has its own folder under `build/probes/` with its deck, cells,
 log, waveforms and `record.json`, which holds the commit, the times and the figures. The figures
 come from `etalon.measure` on the written tables, except idd_ma and iref_headroom_v, which the
 drive deck prints.
@@ -520,8 +522,8 @@ the quad's own layout now sets the floor of that row.
   and 26.7 s.
 
 The stage takes 10 ns of settling for drive (30 ns runs), 20 ps for ripple with its 40 ns of
-settling kept, and 57 points for tune. The next issue repeats each comparison on the extracted
-stage before it changes a bench.
+settling kept, and 57 points for tune. Each comparison was repeated on the extracted stage
+before a bench was changed (Benches on the extracted stage, above).
 
 ### Budget
 
@@ -536,5 +538,7 @@ samples) and 20 % of margin for the stage's own wiring and for the corners that 
 | the three | | 298.3 core-minutes | | 163.6 core-minutes |
 
 As committed, the three benches would take 298 core-minutes against the 190 of the
-architecture's table; with the levers they take 164. The whole run is written under Run time above,
-from the timed `.ci/run` of commit ac5077d.
+architecture's table; with the levers they take 164. With the rest of the run of commit ac5077d
+(6.5 core-minutes, 7.8 with 20 %), the stage's faults at five corners each (7.1), one 5 ps drive
+run (about 2) and the ROM and coexist benches at the architecture's 30 (not measured), the whole
+run came to about 210 core-minutes. The run with the extracted stage is under Run time above.

@@ -171,19 +171,20 @@ corner, scaled by 0.9 at cap_bcs and 1.1 at cap_wcs:
 The bench `benches/mim.sp` drives each top plate with 1 V AC at 2.4 GHz with the bottom plate
 grounded and prints C = Im(Y)/w. The figures below are from `signoff run signoff/tile.toml` in
 `make test` on commit b84474d, on the netlists that Magic extracted with R and C, and for
-mim_tank from `.ci/run` on commit ac5077d.
+mim_tank from `.ci/run` on commit 4e7da23.
 
 | corner | mim (fF) | mim_couple (pF) | mim_tank (fF) |
 |---|---|---|---|
-| tt | 84.94 | 2.013 | 51.23 |
-| slow (cap_wcs) | 93.19 | 2.213 | 56.16 |
-| fast (cap_bcs) | 76.71 | 1.812 | 46.31 |
-| sf_hot | 84.97 | 2.013 | 51.25 |
-| fs_cold | 84.92 | 2.012 | 51.22 |
+| tt | 84.94 | 2.013 | 6.815 |
+| slow (cap_wcs) | 93.19 | 2.213 | 7.417 |
+| fast (cap_bcs) | 76.71 | 1.812 | 6.214 |
+| sf_hot | 84.97 | 2.013 | 6.817 |
+| fs_cold | 84.92 | 2.012 | 6.813 |
 
-The project rows `mim_unit`, `mim_couple` and `mim_tank` hold each capacitance within 15 % of
-its hand value (70.83 to 95.82 fF, 1.704 to 2.305 pF and 42.49 to 57.49 fF). The small tank MIM
-reads 2.5 % over its hand value at tt, and at slow it sits 2.3 % under its upper limit. The unit grew from 4.8 um to 7.4 um for the tuning
+The project rows `mim_unit` and `mim_couple` hold each capacitance within 15 % of its hand
+value (70.83 to 95.82 fF and 1.704 to 2.305 pF). The tank MIM is small beside its plates' wiring
+(0.96 fF in the extraction), so its row holds the hand value times the MIM corners with 2 fF on
+top, 5.69 to 8.95 fF; it reads 7.8 % over its hand value at tt. The unit grew from 4.8 um to 7.4 um for the tuning
 bank's budget, and its row moved with it. The extracted unit reads 1.9 % over its hand value at
 tt, from the wiring between the plates and from the top plate to the substrate. At slow it sits
 2.7 % under the upper limit. The coupling capacitor reads 0.4 %

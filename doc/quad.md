@@ -4,8 +4,10 @@ The quad holds the four sg13_lv_nmos of the doubler, one for each drive phase (0
 degrees), with their sources on one node SRC. Each device is 20 fingers of 4 um (80 um) at
 L = 0.13 um (`design/quad.toml`). The quad was first drawn at 10 fingers. With the tail current
 fixed by the mirror, the wider devices steer the tail more sharply between the phases, which
-the stage needs for output power at the slow corner (DR-10 and the stage's note). A p+ substrate guard ring on VSS encloses the quad. The same ring
-generator, with an empty box inside, is the cell `guard_ring`.
+the stage needs for output power at the slow corner (DR-10 and the stage's note). A p+ substrate
+guard ring on VSS encloses the quad. The same ring generator, with an empty box inside, is the
+cell `guard_ring`. It places its contacts at the least pitch of 0.34 um unless told otherwise;
+the stage's own ring, about 1000 um around, takes one every 2 um.
 
 ## Ports
 
@@ -54,7 +56,8 @@ carries a tenth of the device's current:
 | Via2 onto a drain track, 7 cuts | 0.263 mA | 2.8 mA |
 | source strap, Metal3 and Metal4, 3 um each | 10.5 mA | 12 mA |
 
-Contacts carry no limit in the technology LEF and are not checked; the process specification gives 0.3 mA a contact, and each drain's 0.263 mA spreads over its column of contacts.
+Contacts carry no limit in the technology LEF and are not checked. The process specification
+gives 0.3 mA a contact, and each drain's 0.263 mA spreads over its column of contacts.
 
 ## Checks and figures
 
