@@ -50,7 +50,7 @@ def build_bias(params=None, source="design/doubler.toml"):
     # RESISTORS
     # The middle resistor is drawn from CASCODE up to GATE, so both upper heads are GATE and
     # sit level once the shorter top resistor is lifted.
-    middle_width, middle_height = resistor.size(w, middle_l, 1)
+    _, middle_height = resistor.size(w, middle_l, 1)
     top_width, top_height = resistor.size(w, top_l, 1)
     middle_x0 = snap(top_width + gap)
     top = resistor.draw(cell, 0.0, snap(middle_height - top_height), w, top_l, 1, "VDD", "GATE", name="TOP")
@@ -215,7 +215,6 @@ def _draw(cell, cells, counts, layout, tail_ma):
     couple = cells["coupling"]
     cw = snap(couple.top.dbbox().width())
     ch = snap(couple.top.dbbox().height())
-    metal3_space = tech.MN_B
 
     # COUPLING CAPACITORS
     # Two mirrored pairs along the input edge, 0 and 180 degrees inside, 90 and 270 outside
@@ -291,7 +290,6 @@ def _draw(cell, cells, counts, layout, tail_ma):
     gx, gy = _centre(gate)
     lift(cell, gx, gy, 1, 2)
     box(tech.METAL2, snap(gx - PAD / 2), bus_y0, snap(gx + PAD / 2), snap(gy + PAD / 2))
-    bus_x0 = snap(min(_centre(part.port("MINUS"))[0] for part in resistors.values()) - PAD / 2)
     bus_x1 = snap(max(_centre(part.port("MINUS"))[0] for part in resistors.values()) + PAD / 2)
 
     # DRAINS
@@ -314,7 +312,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     # FIXED TANK CAPACITOR on the axis above the quad; its bottom plate takes OUTN
     tank_cell = cells["tank"]
     tank = _place(cell, tank_cell, snap(-tank_cell.top.dbbox().width() / 2), snap(qy1 + 0.8))
-    tx0, ty0, tx1, ty1 = tank.outline
+    tx0, ty0, _, ty1 = tank.outline
     tab = (strap["OUTN"][0], ty0, tx0, snap(ty0 + 2.0))
     box(tech.METAL5, *tab)
     _topvia1(cell, strap["OUTN"][0], tab[1], strap["OUTN"][2], tab[3])
@@ -326,7 +324,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     # TUNING BANK, turned so that its TUNE lines face the far edge and its OUTP spine lies right
     bank_cell = cells["capbank"]
     bank = _place(cell, bank_cell, snap(-bank_cell.top.dbbox().width() / 2), snap(ty1 + 2.0), rotation=180)
-    bx0, by0, bx1, by1 = bank.outline
+    by0 = bank.outline[1]
 
     # TopMetal2 from the drains over the tank to the bank's spines and on to the far edge
     spine_x0, spine_x1 = float(layout["spine_x0"]), float(layout["spine_x1"])
@@ -340,6 +338,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
         length = float(layout["spine_landing"])
         for y0, y1 in ((spine_box[1], snap(spine_box[1] + length)), (snap(spine_box[3] - length), spine_box[3])):
             _topvia2(cell, max(x0, spine_box[0]), y0, min(x1, spine_box[2]), y1)
+
     # TopVia2 on the middle of the top plate, and a TopMetal2 spur from it to OUTP
     spur_y0 = snap((top_plate[1] + top_plate[3]) / 2 - tech.TM2_A / 2)
     via_x0 = snap((top_plate[0] + top_plate[2]) / 2 - tech.TV2_A / 2)
@@ -513,7 +512,6 @@ def _draw(cell, cells, counts, layout, tail_ma):
         wiring.vias(cell, tech.VIA1, x0, snap(qy1 - 0.6), x1, qy1)
         wiring.vias(cell, tech.VIA1, x0, by0, x1, snap(by0 + 0.6))
     box(tech.METAL1, snap(qx1 - 0.6), snap(qy0 + 1.0), snap(mirror_outline[0] + 0.6), snap(qy0 + 2.0))
-    return locals()
 
 
 def _patches(y0, y1, length, count=3):
