@@ -65,11 +65,15 @@ class Cell:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
 
-    def adopt(self, part):
-        """Copy another generated cell into this layout as a child, and keep its subcircuit."""
+    def adopt(self, part, own_views=False):
+        """Copy another generated cell into this layout as a child, and keep its subcircuit.
+
+        A part with views of its own (own_views) goes into the CDL view only, because the
+        benches load its SPICE view beside this one."""
         child = self.layout.create_cell(part.name)
         child.copy_tree(part.top)
-        self.parts += [*part.parts, part.subckt]
+        kept = self.cells if own_views else self.parts
+        kept += [subckt for subckt in [*part.parts, part.subckt] if subckt not in kept]
         return child
 
     def place(self, child, x=0.0, y=0.0):

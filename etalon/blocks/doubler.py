@@ -102,11 +102,8 @@ class Part:
         self.trans = kdb.DTrans(rotation // 90, mirror, x, y)
         child = stage.layout.cell(generated.name)
         if child is None:
-            child = stage.adopt(generated)
+            child = stage.adopt(generated, own_views=True)
             _unlabel(stage.layout, child)
-            # each placed cell has SPICE views of its own, which the benches load beside the stage
-            stage.cells += [part for part in stage.parts if part not in stage.cells]
-            stage.parts.clear()
         stage.top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(rotation // 90, mirror, tech.dbu(x), tech.dbu(y))))
 
     def box(self, x0, y0, x1, y1):
@@ -148,15 +145,9 @@ def _place(stage, generated, x0, y0, rotation=0, mirror=False):
 
 def check_currents(params, tail):
     """The stage's own tail path against the kit's average limits, derated for 125 C."""
-    derate = tech.HOT_DERATING
     layout = params["layout"]
-    limits = [
-        ("SRC bus, Metal4", tail, float(layout["src_width"]) * tech.J_METAL2_TO_4 * derate),
-        ("VSS sheets of the mirror, Metal4", tail, float(layout["vss_width"]) * tech.J_METAL2_TO_4 * derate),
-    ]
-    for name, current, limit in limits:
-        if current > limit + 1e-9:
-            raise ValueError(f"{name} carries {current:.3g} mA at 125 C, over its limit of {limit:.3g} mA")
+    _hold("SRC bus, Metal4", tail, float(layout["src_width"]), tech.J_METAL2_TO_4)
+    _hold("VSS sheets of the mirror, Metal4", tail, float(layout["vss_width"]), tech.J_METAL2_TO_4)
 
 
 def build(params=None, source="design/doubler.toml"):
@@ -296,6 +287,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     # OUTP takes the 0 and 180 degree tracks on the right of the axis and OUTN the 90 and 270
     # degree tracks on the left, each through one TopMetal1 strap and Via3 to TopVia1 on its tracks.
     out_x0, out_x1 = float(layout["out_x0"]), float(layout["out_x1"])
+    device = float(quad.load()["device_current"])
     strap = {}
     for net, side in (("OUTP", 1), ("OUTN", -1)):
         x0, x1 = sorted((snap(side * out_x0), snap(side * out_x1)))
@@ -303,7 +295,6 @@ def _draw(cell, cells, counts, layout, tail_ma):
         for track in tracks:
             via3, via4 = wiring.stack(cell, x0, track[1], x1, track[3], 3, 5)
             top = _topvia1(cell, x0, track[1], x1, track[3])
-            device = float(quad.load()["device_current"])
             for name, count, per_cut in (("Via3", via3, tech.I_VIA), ("Via4", via4, tech.I_VIA), ("TopVia1", top, tech.I_TOPVIA1)):
                 _hold(f"{name} onto a drain track of {net}", device, count, per_cut)
         strap[net] = [x0, snap(min(track[1] for track in tracks) - tech.TV1_D), x1,
@@ -332,12 +323,12 @@ def _draw(cell, cells, counts, layout, tail_ma):
     for net, side in (("OUTP", 1), ("OUTN", -1)):
         x0, x1 = sorted((snap(side * spine_x0), snap(side * spine_x1)))
         lines[net] = (x0, x1)
-        count = _topvia2(cell, max(x0, strap[net][0]), strap[net][1], min(x1, strap[net][2]), strap[net][3])
-        _hold(f"TopVia2 onto the drain strap of {net}", 2 * float(quad.load()["device_current"]), count, tech.I_TOPVIA2)
-        spine_box = _spine(bank_cell, bank, net)
+        count = wiring.cuts(cell, 6, max(x0, strap[net][0]), strap[net][1], min(x1, strap[net][2]), strap[net][3])
+        _hold(f"TopVia2 onto the drain strap of {net}", 2 * device, count, tech.I_TOPVIA2)
+        spine_box = _under_label(bank_cell, bank, net)
         length = float(layout["spine_landing"])
         for y0, y1 in ((spine_box[1], snap(spine_box[1] + length)), (snap(spine_box[3] - length), spine_box[3])):
-            _topvia2(cell, max(x0, spine_box[0]), y0, min(x1, spine_box[2]), y1)
+            wiring.cuts(cell, 6, max(x0, spine_box[0]), y0, min(x1, spine_box[2]), y1)
 
     # TopVia2 on the middle of the top plate, and a TopMetal2 spur from it to OUTP
     spur_y0 = snap((top_plate[1] + top_plate[3]) / 2 - tech.TM2_A / 2)
@@ -346,7 +337,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     if spur_x0 - lines["OUTN"][1] < tech.TM2_B - 1e-9:
         raise ValueError(f"the tank's TopMetal2 spur comes {spur_x0 - lines['OUTN'][1]:.3f} um from OUTN (TM2.b)")
     box(tech.TOPMETAL2, spur_x0, spur_y0, lines["OUTP"][0], snap(spur_y0 + tech.TM2_A))
-    _topvia2(cell, spur_x0, spur_y0, snap(via_x0 + tech.TV2_A + tech.TV2_D), snap(spur_y0 + tech.TM2_A))
+    wiring.cuts(cell, 6, spur_x0, spur_y0, snap(via_x0 + tech.TV2_A + tech.TV2_D), snap(spur_y0 + tech.TM2_A))
 
     # TAIL MIRROR right of the quad, turned so that its OUT sheets face the quad
     src = quad_part.port("SRC")
@@ -356,7 +347,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     mirror_x0 = snap(outer_stack_x + 2.0)
     mirror_y0 = snap(src_c - src_half - float(layout["mirror_below_src"]))
     tail = _place(cell, mirror_cell, mirror_x0, mirror_y0, rotation=180, mirror=True)
-    out = _spine(mirror_cell, tail, "OUT")
+    out = _under_label(mirror_cell, tail, "OUT")
     if not (out[1] <= src_c - src_half and src_c + src_half <= out[3]):
         raise ValueError("the SRC bus misses the mirror's OUT sheet")
     row_x1 = snap(qx1 - 1.13)
@@ -377,7 +368,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     landing = wiring.vias(cell, tech.VIA4, out[0], sheet[1], bus_x1, sheet[3])
     _hold("Via4 from the source Metal5 onto the mirror", tail_ma, landing, tech.I_VIA)
     strap_width = 2 * (src[3] - src[1]) + (sheet[3] - sheet[1])
-    _hold("source strap, Metal3, Metal4 and Metal5", tail_ma, 1, strap_width * tech.J_METAL2_TO_4)
+    _hold("source strap, Metal3, Metal4 and Metal5", tail_ma, strap_width, tech.J_METAL2_TO_4)
 
     # SOURCE AND GATE CAPACITORS, a column left of the bank
     column_x0 = x_of[90]
@@ -407,7 +398,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     # CASCODE BIAS, Metal4 under the mirror to its cascode bus
     cx, cy = _centre(bias.port("CASCODE"))
     lift(cell, cx, cy, 1, 4)
-    cascode_bus = _spine(mirror_cell, tail, "CASCODE")
+    cascode_bus = _under_label(mirror_cell, tail, "CASCODE")
     lane = (snap(cx - PAD / 2), snap(cy - PAD / 2), cascode_bus[2], snap(cy + PAD / 2))
     box(tech.METAL4, *lane)
     stub = (cascode_bus[0], lane[1], cascode_bus[2], snap(cascode_bus[1] + 1.5))
@@ -463,7 +454,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     cell.label("VSS", tech.METAL1, inner[2], vss_label[1], edge[2], snap(vss_label[1] + 2.0))
 
     # IREF, Metal2 from the mirror's bus under the cascode bus and out over the ring
-    iref_bus = _spine(mirror_cell, tail, "IREF")
+    iref_bus = _under_label(mirror_cell, tail, "IREF")
     iref = (iref_bus[0], snap(iref_bus[1] + 0.1), edge[2], snap(iref_bus[1] + 0.9))
     box(tech.METAL2, *iref)
     wiring.vias(cell, tech.VIA2, iref_bus[0], iref[1], iref_bus[2], iref[3], enclosure=tech.VN_C)
@@ -525,52 +516,28 @@ def _dbox(box):
     return kdb.Box(tech.dbu(box[0]), tech.dbu(box[1]), tech.dbu(box[2]), tech.dbu(box[3]))
 
 
-def _spine(bank_cell, bank, net):
+def _under_label(generated, part, net):
     """The shape under a placed cell's port label, in the stage's coordinates."""
-    metal, label = bank_cell.labels[net]
-    region = kdb.Region(bank_cell.top.begin_shapes_rec(bank_cell.layer(metal))).merged()
+    metal, label = generated.labels[net]
+    region = kdb.Region(generated.top.begin_shapes_rec(generated.layer(metal))).merged()
     probe = kdb.Region(kdb.Box(tech.dbu(label[0]), tech.dbu(label[1]), tech.dbu(label[2]), tech.dbu(label[3])))
     hits = list(region.interacting(probe).each())
     if len(hits) != 1:
-        raise ValueError(f"the {bank_cell.name} label {net} sits on {len(hits)} shapes, expected one")
+        raise ValueError(f"the {generated.name} label {net} sits on {len(hits)} shapes, expected one")
     found = hits[0].bbox().to_dtype(tech.DBU)
-    return bank.box(found.left, found.bottom, found.right, found.top)
+    return part.box(found.left, found.bottom, found.right, found.top)
 
 
 def _topvia1(cell, x0, y0, x1, y1):
     """TopVia1 over a Metal5 box whose TopMetal1 strap has the same x edges and runs on in y."""
-    return _cut_row(cell, 5, x0, y0, x1, y1, tech.TV1_D, tech.TV1_C)
+    return wiring.cuts(cell, 5, x0, y0, x1, y1, margins=(tech.TV1_D, tech.TV1_C))
 
 
-def _topvia2(cell, x0, y0, x1, y1):
-    return _cut_row(cell, 6, x0, y0, x1, y1, max(tech.TV2_C, tech.TV2_D), max(tech.TV2_C, tech.TV2_D))
-
-
-def _hold(name, current, count, per_cut):
-    """A conductor of count cuts, or of one width in um when count is 1, at the 125 C derating."""
-    limit = count * per_cut * tech.HOT_DERATING
+def _hold(name, current, amount, per_unit):
+    """A conductor of amount cuts, or of amount um of width, at the 125 C derating."""
+    limit = amount * per_unit * tech.HOT_DERATING
     if current > limit + 1e-9:
         raise ValueError(f"{name} carries {current:.3g} mA at 125 C, over its limit of {limit:.3g} mA")
-
-
-def _cut_row(cell, level, x0, y0, x1, y1, along, across):
-    """TopVia cuts in a box, keeping 'along' from the ends in x and 'across' from the edges in y."""
-    size, space, _ = wiring.CUT_RULES[level - 1]
-    pitch = snap(size + space)
-
-    def positions(low, high, margin):
-        number = int((high - low - 2 * margin - size + 1e-9) // pitch) + 1
-        if number < 1:
-            raise ValueError(f"no room for a cut of {size} um between {low} and {high} um")
-        first = snap((low + high) / 2 - ((number - 1) * pitch + size) / 2)
-        return [snap(first + index * pitch) for index in range(number)]
-
-    placed = 0
-    for x in positions(x0, x1, along):
-        for y in positions(y0, y1, across):
-            cell.box(wiring.CUTS[level - 1], x, y, snap(x + size), snap(y + size))
-            placed += 1
-    return placed
 
 
 PAD = 0.4                         # um, Metal2 and up over a single via, for Mn.d

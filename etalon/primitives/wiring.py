@@ -38,23 +38,27 @@ def vias(cell, spec, x0, y0, x1, y1, enclosure=tech.VN_C1):
     return columns * rows
 
 
-def cuts(cell, level, x0, y0, x1, y1):
-    """Cuts from metal level (1 to 6) to the one above, as many as fit in the box; returns the count."""
+def cuts(cell, level, x0, y0, x1, y1, margins=None):
+    """Cuts from metal level (1 to 6) to the one above, as many as fit in the box; returns the count.
+
+    margins = (x, y) keeps TopVia1 and TopVia2 that far from the box's edges in place of the
+    larger enclosure, where the metal on one side runs on past the box."""
     if level < 5:
         return vias(cell, CUTS[level - 1], x0, y0, x1, y1)
     size, space, enclosure = CUT_RULES[level - 1]
+    along, across = margins if margins is not None else (enclosure, enclosure)
     pitch = snap(size + space)
 
-    def positions(low, high):
-        number = int((high - low - 2 * enclosure - size + 1e-9) // pitch) + 1
+    def positions(low, high, margin):
+        number = int((high - low - 2 * margin - size + 1e-9) // pitch) + 1
         if number < 1:
             raise ValueError(f"no room for a cut of {size} um between {low} and {high} um")
         first = snap((low + high) / 2 - ((number - 1) * pitch + size) / 2)
         return [snap(first + index * pitch) for index in range(number)]
 
     placed = 0
-    for x in positions(x0, x1):
-        for y in positions(y0, y1):
+    for x in positions(x0, x1, along):
+        for y in positions(y0, y1, across):
             cell.box(CUTS[level - 1], x, y, snap(x + size), snap(y + size))
             placed += 1
     return placed

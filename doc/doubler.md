@@ -114,6 +114,8 @@ patches of Via3.
 
 ### Checks
 
+From the `.ci/run` of commit 4e7da23:
+
 | check | stage |
 |---|---|
 | signoff DRC (the kit's KLayout decks) | clean |
