@@ -120,7 +120,7 @@ From the `.ci/run` of commit 4e7da23:
 |---|---|
 | signoff DRC (the kit's KLayout decks) | clean |
 | signoff LVS (Magic and netgen) | clean |
-| the kit's KLayout LVS from `netlist/doubler.cdl`, `make kit-lvs` | match, 5.5 s |
+| the kit's KLayout LVS from `netlist/doubler.cdl`, `make kit-lvs` | match, 4.8 s |
 | ring closure, `python -m etalon.checks.ring build/gds/doubler.gds` | one ring around all 457 gates |
 
 The CDL view carries the subcircuits of the placed cells, because the kit's deck reads one
