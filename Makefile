@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tile.toml
 
-.PHONY: all build netlists checks kit-lvs test signoff figures plots probe-extracted probe-levers probe-stage clean
+.PHONY: all build netlists checks kit-lvs test signoff figures plots rom-timing probe-extracted probe-levers probe-stage clean
 
 all: signoff
 
@@ -19,8 +19,9 @@ $(VENV)/installed: pyproject.toml
 
 # Layouts go to build/gds. The SPICE and CDL netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
-CELLS := quad guard_ring rbias mim mim_couple mim_tank mirror capbank bias doubler
-NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice build/netlist/$(cell).cdl)
+ROMS := rom rom_zeros rom_ones rom_checker rom_checker_inverse
+CELLS := quad guard_ring rbias mim mim_couple mim_tank mirror capbank bias doubler $(ROMS)
+NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice build/netlist/$(cell).cdl) build/netlist/rom.words
 BUILT := $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 
 $(BUILT) &: $(VENV)/installed $(wildcard etalon/*.py etalon/primitives/*.py etalon/blocks/*.py) $(wildcard design/*.toml)
@@ -40,6 +41,7 @@ checks: build
 	$(PY) -m etalon.checks.ring build/gds/capbank.gds
 	$(PY) -m etalon.checks.ring build/gds/bias.gds
 	$(PY) -m etalon.checks.ring build/gds/doubler.gds
+	for cell in $(ROMS); do $(PY) -m etalon.checks.ring build/gds/$$cell.gds || exit 1; done
 	$(PY) -m etalon.checks.rbody build/gds/rbias.gds build/netlist/rbias.spice
 	$(PY) -m etalon.checks.rbody build/gds/capbank.gds build/netlist/capbank.spice
 	$(PY) -m etalon.checks.rbody build/gds/bias.gds build/netlist/bias.spice
@@ -62,13 +64,20 @@ figures: $(VENV)/plot-installed
 
 # Layout pictures by KLayout with the kit's layer properties from $PDK_ROOT. A cell joins
 # PLOTS once its layout is drawn and built into build/gds.
-PLOTS := doubler
+PLOTS := doubler rom
 PLOT_FIGURES := $(PLOTS:%=doc/figures/%_layout.png)
 
 $(PLOT_FIGURES): doc/figures/%_layout.png: build/gds/%.gds etalon/analysis/layout_plot.py | $(VENV)/installed
 	$(PY) -m etalon.analysis.layout_plot $< $@
 
 plots: $(PLOT_FIGURES)
+
+# One read of the ROM at tt on the extracted cells, from the ROM bench's own waveforms
+ROM_TIMING := build/rom-timing
+
+rom-timing: build $(VENV)/plot-installed
+	$(SIGNOFF) sim $(CONFIG) rom --corner tt --samples 0 --out $(ROM_TIMING)
+	$(PY) -m etalon.analysis.rom_timing $(ROM_TIMING)/spec/rom/tt/rom.dat doc/figures/rom_read.png
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.txt; exit $${PIPESTATUS[0]}

@@ -284,7 +284,43 @@ DR-20 was found while the stage was drawn, with the kit's KLayout LVS deck.
      - ``make kit-lvs`` on the stage (match) and signoff's LVS of the stage, both in
        ``.ci/run``; ``tests/test_doubler.py`` holds that no placed cell carries a label.
 
+DR-21 and DR-22 were found while the ROM was drawn and its read pattern test written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - A bit without its via leaves its drain on a net of its own. The kit's KLayout LVS said
+       the netlists match but paired those nets only with a warning, because the bits of one
+       word line are alike, and ``make kit-lvs`` counted them as unmatched nets, so every ROM
+       cell failed the step (16 nets in rom, 32 in rom_ones).
+     - moderate
+     - The step takes a pair with a warning as matched only where both nets reach exactly one
+       device terminal and no pin. Any other warning, and every mismatch, still fails.
+     - ``tests/test_kitlvs.py``: the lone-terminal cases in both orders, rom as built matches,
+       and a via dropped from or added to rom's CDL view fails. ``make kit-lvs`` on the five
+       ROM cells.
+   * - DR-22
+     - The first ROM measure took each read's word from the cell's own word line that was up as
+       the latch closed. A cell that decodes its word selects onto the wrong word lines then
+       reads its own contents back and shows no error.
+     - moderate
+     - The deck writes the sequencer's word selects, and each read is held to the word whose
+       WSEL is up as the latch closes. The cell's own word line only starts the read time.
+     - ``tests/test_rom_bench.py``: rom's WSEL1 and WSEL2 swapped in a planted copy read exactly
+       4 errors. ``tests/test_rom_measure.py``: word lines swapped inside a cell read twice
+       their Hamming distance.
+
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the
 supply path and a VDD-referenced bias leg, and the ROM's 10 ns phases, and found them sound. It
-did not check the sequencer's edge ordering, because the plan gives no state encoding.
+did not check the sequencer's edge ordering, because the plan gave no state encoding. The
+sequencer of the ROM bench closes the latch a whole phase before the precharge starts and moves
+its word ring while no word line is up (design note ROM, Read pattern test), and rom_read holds
+on the extracted cells at every corner and in all 40 samples.

@@ -3,7 +3,7 @@ import sys
 from functools import partial
 from pathlib import Path
 
-from etalon.blocks import doubler
+from etalon.blocks import doubler, rom
 from etalon.primitives import capbank, guard_ring, mim, mirror, quad, resistor
 
 GENERATORS = {
@@ -17,6 +17,7 @@ GENERATORS = {
     "capbank": capbank.build,
     "bias": doubler.build_bias,
     "doubler": doubler.build,
+    **{name: partial(rom.build, name) for name in rom.CELLS},
 }
 
 
@@ -44,6 +45,10 @@ def main(argv=None):
         cell.write_cdl(Path(args.netlists) / f"{name}.cdl")
         views = f"{args.gds}/{name}.gds, " if cell.drawn else "netlist only, "
         print(f"{name}: {views}{args.netlists}/{name}.spice and .cdl")
+    if any(name in rom.CELLS for name in names):
+        words = Path(args.netlists) / "rom.words"
+        words.write_text(rom.words_text(rom.load()))
+        print(f"rom words: {words}")
     return 0
 
 

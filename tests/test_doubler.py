@@ -15,7 +15,7 @@ from readback import gate_sizes
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-KIT_DEVICES = {tech.NMOS_LV, tech.RPPD, tech.CMIM}
+KIT_DEVICES = {tech.NMOS_LV, tech.PMOS_LV, tech.RPPD, tech.CMIM}
 
 
 def params(**change):

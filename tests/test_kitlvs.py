@@ -247,3 +247,47 @@ def test_stale_row_fails(monkeypatch, capsys):
 
 def test_unreadable_pending_fails(tmp_path):
     assert kitlvs.main(["mim", "--pending", str(tmp_path / "none")]) == 2
+
+
+# FLOATING DRAINS
+
+class FakeNet:
+    def __init__(self, terminals, pins=0):
+        self.terminals, self.pins = terminals, pins
+
+    def terminal_count(self):
+        return self.terminals
+
+    def pin_count(self):
+        return self.pins
+
+
+class FakePair:
+    def __init__(self, status, first, second):
+        self._status, self._first, self._second = status, first, second
+
+    def status(self):
+        return self._status
+
+    def first(self):
+        return self._first
+
+    def second(self):
+        return self._second
+
+
+WARNING = kitlvs.kdb.NetlistCrossReference.MatchWithWarning
+MISMATCH = kitlvs.kdb.NetlistCrossReference.Mismatch
+
+
+@pytest.mark.parametrize("status, first, second, floating", [
+    (WARNING, FakeNet(1), FakeNet(1), True),
+    (WARNING, FakeNet(2), FakeNet(1), False),
+    (WARNING, FakeNet(1), FakeNet(2), False),
+    (WARNING, FakeNet(1, pins=1), FakeNet(1), False),
+    (WARNING, FakeNet(1), None, False),
+    (WARNING, None, FakeNet(1), False),
+    (MISMATCH, FakeNet(1), FakeNet(1), False),
+])
+def test_only_lone_terminals_pair_with_a_warning(status, first, second, floating):
+    assert kitlvs._floating_pair(FakePair(status, first, second)) == floating

@@ -93,6 +93,18 @@ def count_shapes(gds, cell):
     return count
 
 
+def _floating_pair(pair):
+    """A pair of nets that each reach one device terminal and no pin, paired with a warning.
+
+    A ROM bit without its via leaves the drain on such a net. The bits of one word line are
+    alike, so the deck can pair their floating drains in any order and warns; any other
+    difference still shows on the devices or on the bitlines."""
+    if pair.status() != kdb.NetlistCrossReference.MatchWithWarning:
+        return False
+    nets = (pair.first(), pair.second())
+    return all(net is not None and net.terminal_count() == 1 and net.pin_count() == 0 for net in nets)
+
+
 def _unmatched(report):
     """Counts of the circuits, nets, devices and pins that the report does not pair."""
     lvs = kdb.LayoutVsSchematic()
@@ -110,7 +122,8 @@ def _unmatched(report):
         pairs += 1
         if circuit.status() != match:
             counts["circuits"] += 1
-        counts["nets"] += sum(1 for pair in xref.each_net_pair(circuit) if pair.status() != match)
+        counts["nets"] += sum(1 for pair in xref.each_net_pair(circuit)
+                              if pair.status() != match and not _floating_pair(pair))
         counts["devices"] += sum(1 for pair in xref.each_device_pair(circuit) if pair.status() != match)
         counts["pins"] += sum(1 for pair in xref.each_pin_pair(circuit) if pair.status() != match)
     if pairs == 0:

@@ -16,8 +16,8 @@ WHOLE = 1e-3
 
 # TABLES
 
-def read_table(path, names):
-    """Columns of a wrdata table by name, each a list of floats."""
+def read_table(path, names=None):
+    """Columns of a wrdata table by name, each a list of floats; every column without names."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no such table: {path}")
@@ -41,7 +41,7 @@ def read_table(path, names):
         rows.append([float(field) for field in fields])
 
     columns = {}
-    for name in names:
+    for name in header if names is None else names:
         count = header.count(name.lower())
         if count == 0:
             raise ValueError(f"{path}: no column {name}")

@@ -10,7 +10,9 @@ So far the quad, the guard ring, the rppd bias resistor, the MIM capacitors, the
 the tuning bank and the stage's bias cell are drawn and checked (design notes Quad and guard
 ring, and Primitives). The doubler stage places and routes those cells as one layout, and the
 drive, ripple and tune benches hold it to the specification's rows on its extracted netlist
-(design note Doubler stage). The conduction-angle study, the network loss and the stage budget
+(design note Doubler stage). The ROM is drawn as the tuning words and four pattern cells, and its
+read pattern test reads them on their extracted netlists from an XSPICE sequencer (design note
+ROM). The conduction-angle study, the network loss and the stage budget
 are in code (design note Conduction angle and network loss, and `etalon/analysis/budget.py`). The notes
 are under `doc/`. Everything else stands in `signoff/pending`.
 
@@ -31,6 +33,7 @@ in `PLOTS` of the Makefile with KLayout and the kit's layer properties to
 `make probe-extracted` and `make probe-levers` run the stage benches with every cell extracted,
 and `make probe-stage` runs them on the stage's own extraction, all outside CI (design note
 Doubler stage, sections Benches on the extracted stage and Probe with every cell extracted).
+`make rom-timing` runs the ROM bench once at tt and draws one read to `doc/figures/rom_read.png`.
 
 The build needs Python 3.11 or newer with `venv`, and the packages of `pyproject.toml` from PyPI
 (klayout, gdstk, numpy, scipy, spicelib, pytest, and matplotlib for the figures), which are all
@@ -52,13 +55,13 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | etalon/ | the core: tech (layers and rules), netlist writer, cell object, `python -m etalon.build` |
 | etalon/primitives/ | mos rows, quad, guard_ring, resistor, mim, mirror, capbank, each drawing its layout and writing its netlist |
-| etalon/blocks/ | the stage, laid out from the primitives, and its bias cell; the ROM will follow |
+| etalon/blocks/ | the stage, laid out from the primitives, its bias cell, and the ROM |
 | etalon/checks/ | our own layout checks: gate centroid of the quad, guard ring closure, rppd body sizes, the kit's LVS runner |
-| etalon/analysis/ | conduction-angle currents and efficiencies, network loss, the stage budget, the deck runner, figures |
-| etalon/measure/ | the stage benches' figures from the waveforms each deck writes (tones, resonance), run by signoff after each deck |
+| etalon/analysis/ | conduction-angle currents and efficiencies, network loss, the stage budget, the deck runner, figures, the ROM's timing diagram |
+| etalon/measure/ | the benches' figures from the waveforms each deck writes (tones, resonance, ROM reads), run by signoff after each deck |
 | benches/ | ngspice decks with control scripts; probes/ holds one-off decks of the design review and the probe of the stage with every cell extracted |
 | design/ | block parameters, one file per block |
-| netlist/ | generated SPICE and CDL views, committed and compared by signoff with the rebuilt ones |
+| netlist/ | generated SPICE and CDL views and the ROM's programmed words, committed and compared by signoff with the rebuilt ones |
 | signoff/ | tile.toml, the locked tile.limits.toml and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs they are built from, tests/faults the deliberate test bugs |
 | doc/ | design notes and the design review table |
