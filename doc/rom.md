@@ -116,8 +116,7 @@ is loaded alike. Each word row has a p+ rail on VSS under its cells, whose Metal
 ring, and its word line in Metal1 over the cells' gate pads, reached from the buffer's feed on
 the left. `make plots` draws the figure above from `build/gds/rom.gds`.
 
-signoff's extraction (`signoff run` on the working tree that became the commit adding the ROM)
-gives 146 PSP instances in every ROM cell, with 1386 to 1458 resistors and 1887 to 2050
+signoff's extraction (`.ci/run` on commit e6a74f3) gives 146 PSP instances in every ROM cell, with 1386 to 1458 resistors and 1887 to 2050
 capacitors.
 
 ## Checks
@@ -172,8 +171,8 @@ exactly 4 errors, twice the 2 bits by which codes 5 and 7 differ with their comp
 
 ## Results
 
-From the ROM bench in `signoff run` on the working tree that became the commit adding the ROM,
-on the extracted cells:
+From the ROM bench in `.ci/run` on a clean clone of commit e6a74f3, on the extracted cells (a
+`signoff run` of the same tree before the commit gave the same figures):
 
 | corner | read_errors | read_ns | bitline_ns |
 |---|---|---|---|
@@ -188,9 +187,15 @@ rom_read and rom_read_mc pass, and so does rom_read_ns at every corner with 4.67
 
 ## Run time
 
-The ROM bench takes 35.2 s per run on the extracted cells in the same run (34 to 39 s, from the
-writing of each deck to its log, eight runs beside each other). Its 45 runs (five corners and 40
-samples) come to 26.4 core-minutes, against the architecture's 30 core-minutes for the ROM bench
-and the coexist bench together. The bench's maximum step of 197 ps moved read_ns at tt by 0.1 ps
+The ROM bench took 39.5 s per run on the extracted cells in the same `.ci/run` (36 to 44 s, from
+the writing of each deck to its log, eight runs beside each other). Its 45 runs (five corners and
+40 samples) came to 29.6 core-minutes, against the architecture's 30 core-minutes for the ROM
+bench and the coexist bench together, so the coexist bench will need room of its own. The bench's maximum step of 197 ps moved read_ns at tt by 0.1 ps
 against 97 ps and cut a run from 49 s to 36 s. The three unit tests of `tests/test_rom_bench.py`
-took 85 s.
+took 85 s on an idle machine.
+
+The whole `.ci/run` on commit e6a74f3 took 35 min 41 s of wall time (`make test` 2139 s), and
+13630.9 s of user and 133.5 s of system time under `/usr/bin/time`, 229.4 core-minutes on 8
+cores. The run before the ROM (commit 4a8c381) took 28 min 40 s and 187.4 core-minutes, so the
+ROM added 42 core-minutes, of which the bench is 29.6, and the whole stays under the
+architecture's 300.
