@@ -277,6 +277,13 @@ def test_tail_path_just_under_its_width_stops(key, width, message):
     doubler.check_currents(values, 10.5)
 
 
+def test_drain_track_just_under_a_quarter_of_the_tail_stops():
+    """11.3 mA of tail puts 2.825 mA on each drain track: 2.8 um holds 2.8 mA at 125 C."""
+    with pytest.raises(ValueError, match=re.escape("quad drain track, Metal3 carries 2.83 mA at 125 C, over its limit of 2.8 mA")):
+        doubler.check_currents(params(), 11.3, drain_track=2.8)
+    doubler.check_currents(params(), 11.3, drain_track=2.85)
+
+
 def test_cuts_just_short_of_the_tail_stop():
     """Half of 0.4 mA a Via3 cut at 125 C: 13 cuts hold 2.6 mA, short of a device's 2.625 mA."""
     with pytest.raises(ValueError, match=r"Via3 carries 2.62 mA at 125 C, over its limit of 2.6 mA"):

@@ -53,11 +53,11 @@ def test_plan_out_of_range_stops(change, message):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"tail_current": 11.01}, "XOUT bus carries 11 mA, over its limit of 11 mA"),
+    ({"tail_current": 11.41}, "XOUT bus carries 11.4 mA, over its limit of 11.4 mA"),
     ({"tail_current": 12.01, "xout_width": 7.0}, "VSS buses, both sides carries 12 mA, over its limit of 12 mA"),
-    ({"strap_width": 0.87}, "XOUT strap carries 1.75 mA, over its limit of 1.74 mA"),
-    ({"cascode_fingers": 34}, "cascode column carries 0.618 mA, over its limit of 0.6 mA"),
-    ({"tie_width": 0.34}, "tie strip, to both ends carries 1.05 mA, over its limit of 1.02 mA"),
+    ({"strap_width": 0.94}, "XOUT strap carries 1.88 mA, over its limit of 1.88 mA"),
+    ({"cascode_fingers": 36}, "cascode column carries 0.628 mA, over its limit of 0.6 mA"),
+    ({"tie_width": 0.37}, "tie strip, to both ends carries 1.13 mA, over its limit of 1.11 mA"),
 ])
 def test_current_just_past_a_limit_stops(change, message):
     with pytest.raises(ValueError, match=message):
@@ -65,9 +65,9 @@ def test_current_just_past_a_limit_stops(change, message):
 
 
 def test_current_at_the_limits_builds():
-    mirror.check_currents(params(tail_current=11.0))
-    mirror.check_currents(params(strap_width=0.875))
-    mirror.check_currents(params(cascode_fingers=36))
+    mirror.check_currents(params(tail_current=11.4))
+    mirror.check_currents(params(strap_width=0.945))
+    mirror.check_currents(params(cascode_fingers=38))
 
 
 @pytest.mark.parametrize("change, message", [

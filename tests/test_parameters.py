@@ -74,10 +74,10 @@ def test_guard_ring_width_limit():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"drain_track_width": 1.3}, "drain track carries 2.62 mA, over its limit of 2.6 mA"),
-    ({"drain_strip_width": 0.26, "fingers": 10}, "drain strip under the row carries 0.525 mA, over its limit of 0.52 mA"),
-    ({"strap_margin": 1.1}, "source strap, Metal3 and Metal4 carries 10.5 mA, over its limit of 7.2 mA"),
-    ({"device_current": 5.5}, "drain track carries 5.5 mA, over its limit of 5.4 mA"),
+    ({"drain_track_width": 1.4}, "drain track carries 2.83 mA, over its limit of 2.8 mA"),
+    ({"drain_strip_width": 0.28, "fingers": 10}, "drain strip under the row carries 0.565 mA, over its limit of 0.56 mA"),
+    ({"strap_margin": 1.1}, "source strap, Metal3 and Metal4 carries 11.3 mA, over its limit of 7.2 mA"),
+    ({"device_current": 5.85}, "drain track carries 5.85 mA, over its limit of 5.8 mA"),
 ])
 def test_current_past_the_limit_stops_the_quad(change, message):
     with pytest.raises(ValueError, match=message):
@@ -85,7 +85,7 @@ def test_current_past_the_limit_stops_the_quad(change, message):
 
 
 def test_currents_at_the_design_point():
-    # 2.625 mA per device; a 1.4 um Metal3 track takes 2.8 mA, 3 um of Metal3 and Metal4 strap 12 mA
+    # 2.825 mA per device; a 2.9 um Metal3 track takes 5.8 mA, 3 um of Metal3 and Metal4 strap 12 mA
     quad.check_currents(quad.load(), 5)
 
 

@@ -143,9 +143,11 @@ def _place(stage, generated, x0, y0, rotation=0, mirror=False):
     return Part(stage, generated, rotation, mirror, x, y)
 
 
-def check_currents(params, tail):
+def check_currents(params, tail, drain_track=None):
     """The stage's own tail path against the kit's average limits, derated for 125 C."""
     layout = params["layout"]
+    drain_track = drain_track if drain_track is not None else float(quad.load()["drain_track_width"])
+    _hold("quad drain track, Metal3", tail / len(quad.PHASES), drain_track, tech.J_METAL2_TO_4)
     _hold("SRC bus, Metal4", tail, float(layout["src_width"]), tech.J_METAL2_TO_4)
     _hold("VSS sheets of the mirror, Metal4", tail, float(layout["vss_width"]), tech.J_METAL2_TO_4)
 

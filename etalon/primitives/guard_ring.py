@@ -8,6 +8,11 @@ from etalon.tech import snap
 MIN_WIDTH = snap(tech.CNT_A + 2 * max(tech.CNT_C, tech.M1_C1))
 CONT_PITCH = snap(tech.CNT_A + tech.CNT_B)
 
+# Contacts along every substrate tie: rings, the bank's rails and the mirror's tie strips. A tie
+# carries no current of its own, and each contact is a node of Magic's extracted substrate
+# network, which at the least pitch held most of the stage's VSS resistors (DR-28).
+TIE_PITCH = 5.0
+
 
 def check_pitch(pitch):
     if not (pitch >= CONT_PITCH - 1e-9) or not tech.on_grid(pitch):
@@ -21,7 +26,7 @@ def check_width(width):
         raise ValueError(f"guard ring width {width} um is off the {tech.GRID} um grid")
 
 
-def _contacts_along(draw, x0, y0, x1, y1, horizontal, pitch=CONT_PITCH):
+def _contacts_along(draw, x0, y0, x1, y1, horizontal, pitch=TIE_PITCH):
     """One row of contacts centred in the band, spread evenly along it."""
     length = (x1 - x0) if horizontal else (y1 - y0)
     count = int((length - tech.CNT_A + 1e-9) // pitch) + 1
@@ -38,12 +43,12 @@ def _contacts_along(draw, x0, y0, x1, y1, horizontal, pitch=CONT_PITCH):
             draw(tech.CONT, across, along, across + tech.CNT_A, along + tech.CNT_A)
 
 
-def draw(cell, inner, width, pitch=CONT_PITCH):
+def draw(cell, inner, width, pitch=TIE_PITCH):
     """A p+ substrate ring around inner = (x0, y0, x1, y1), drawn into the top cell.
 
-    Returns the outer box. pitch spaces the contacts along the bands; the least pitch is the
-    default, and a sparser one keeps a large ring's extracted netlist small. The ring is four bands on Activ, pSD and Metal1 that overlap
-    at the corners; contacts sit in the middle of each band, clear of the corners.
+    Returns the outer box. pitch spaces the contacts along the bands. The ring is four bands on
+    Activ, pSD and Metal1 that overlap at the corners; contacts sit in the middle of each band,
+    clear of the corners.
     """
     check_width(width)
     check_pitch(pitch)

@@ -236,7 +236,7 @@ a node of a few hundred ohms.
 | rows | 5 | rows of the mirror level, 40 output fingers each; the reference is at the centre of the middle one |
 | cascode_fingers, cascode_w, cascode_l | 40, 90 um, 0.4 um | output cascode, 3600 um |
 | reference_cascode_w | 30 um | one finger at cascode_l |
-| tail_current | 10.5 mA | the fast corner's tail, for the current check |
+| tail_current | 11.3 mA | the greatest tail, for the current checks of the mirror and the stage (DR-25) |
 
 The values live in `design/mirror.toml`. The generator stops with a ValueError for an even row
 count (no middle row), output fingers that do not fill the rows as two-finger units, a row whose
@@ -244,7 +244,9 @@ units cannot sit evenly on both sides of the reference, an odd cascode finger co
 under the kit's minimum, and any conductor of the tail path over the kit's average current
 density (the DCCURRENTDENSITY of the technology LEF, 1 mA/um on Metal1 and 2 mA/um on Metal2 to
 Metal4): the XOUT bus, the VSS buses, the XOUT straps and the Metal2 columns of the cascode
-level, and the tie strips.
+level, and the tie strips. The XOUT bus grew from 5.5 um to 5.7 um when the checks' tail went
+from 10.5 mA to 11.3 mA. These conductors inside the mirror are held to the kit's 105 C figures;
+only the stage's own tail path is held to half of them for 125 C.
 
 ### Layout
 
@@ -253,7 +255,8 @@ level, and the tie strips.
   the finger after it shares the reference's drain and is held off with its gate on VSS, so the
   reference has a gate finger at the same pitch on both sides.
 - Every row has a p+ tie strip under it, with Metal2 over it, which carries the sources' current
-  to VSS buses on both sides. The lowest tie runs into the guard ring.
+  to VSS buses on both sides. The lowest tie runs into the guard ring. The ties and the ring
+  take a contact every 5 um, as every substrate tie of the tile does (DR-28).
 - Each row's XOUT drains leave on a Metal2 track over the row to the XOUT bus on the right. In
   the middle row the track parts around the reference drain meet again on Metal3.
 - The cascode level is one row of 40 fingers of 90 um right of the XOUT bus, about as high as
@@ -379,7 +382,8 @@ on commit 3fc747c gives 120 PSP instances, 32 rppd, 102 MIMs (30 unit MIMs and 7
 - Metal4 links join the nodes of the units of one bit beside the switch row. The DC paths of a
   bit lie across the dummy slots beside the bit's first unit, A on the left and B on the right,
   above each dummy's tie stack; the dummy columns are 22.4 um wide to hold the 20.6 um segments.
-- Every slot has a p+ rail along its bottom, tied into the guard ring at both sides.
+- Every slot has a p+ rail along its bottom, tied into the guard ring at both sides. The rails and
+  the ring take a contact every 5 um (DR-28).
 
 ### Budget and hand estimate
 

@@ -6,8 +6,10 @@ L = 0.13 um (`design/quad.toml`). The quad was first drawn at 10 fingers. With t
 fixed by the mirror, the wider devices steer the tail more sharply between the phases, which
 the stage needs for output power at the slow corner (DR-10 and the stage's note). A p+ substrate
 guard ring on VSS encloses the quad. The same ring generator, with an empty box inside, is the
-cell `guard_ring`. It places its contacts at the least pitch of 0.34 um unless told otherwise;
-the stage's own ring, about 1000 um around, takes one every 2 um.
+cell `guard_ring`. Every substrate tie of the tile (rings, the bank's rails and the mirror's tie
+strips) places a contact every 5 um unless told otherwise, and the stage's own ring, about
+1000 um around, takes one every 2 um. At the least pitch of 0.34 um the ties held most of the
+extracted stage's VSS resistors (DR-28, design note Doubler stage).
 
 ## Ports
 
@@ -37,12 +39,13 @@ needs 0.3 um), L under 0.13 um, and a finger too short for the source strap's vi
 
 ## Wiring and current
 
-The tail of the stage is 200 IREF, so each device carries 2.625 mA on average at the fast corner
-(52.5 uA of IREF). The kit's technology LEF allows 1 mA per um of Metal1, 2 mA per um of Metal2
+The tail of the stage is 200 IREF. The current checks take 11.3 mA, the fast corner's tail on the
+extracted stage with the mirror's 3-sigma spread and room for the crossings (DR-25), so each
+device carries 2.825 mA. The kit's technology LEF allows 1 mA per um of Metal1, 2 mA per um of Metal2
 to Metal4 and 0.4 mA per via, the maximum current densities of the SG13G2 process specification
-(Section 2.15), which hold for 11 years at 105 C. The drain tracks are 2.7 um wide, so that a
+(Section 2.15), which hold for 11 years at 105 C. The drain tracks are 2.9 um wide, so that a
 device's current takes half of that figure, as the stage's tail path does for 125 C (design note
-Doubler stage, Tail path); they were 1.4 um until the stage was drawn. A 0.26 um Metal1 strip alone would carry 0.5 mA per drain, twice
+Doubler stage, Tail path); they were 1.4 um until the stage was drawn and 2.7 um until DR-25. A 0.26 um Metal1 strip alone would carry 0.5 mA per drain, twice
 its limit, so each drain is Metal1 and Metal2 stacked over the diffusion with Via1 along its
 length, and leaves on a 0.5 um Metal2 strip with seven Via2 down onto its Metal3 track. The
 generator refuses widths that cannot carry `device_current`. At 20 fingers each drain strip
@@ -50,14 +53,14 @@ carries a tenth of the device's current:
 
 | conductor | current | limit |
 |---|---|---|
-| drain track, Metal3, 2.7 um | 2.625 mA | 5.4 mA |
-| drain strip over the row, Metal1 and Metal2, 0.26 um | 0.263 mA | 0.78 mA |
-| drain strip under the row, Metal2, 0.5 um | 0.263 mA | 1.0 mA |
-| Via2 onto a drain track, 7 cuts | 0.263 mA | 2.8 mA |
-| source strap, Metal3 and Metal4, 3 um each | 10.5 mA | 12 mA |
+| drain track, Metal3, 2.9 um | 2.825 mA | 5.8 mA |
+| drain strip over the row, Metal1 and Metal2, 0.26 um | 0.283 mA | 0.78 mA |
+| drain strip under the row, Metal2, 0.5 um | 0.283 mA | 1.0 mA |
+| Via2 onto a drain track, 7 cuts | 0.283 mA | 2.8 mA |
+| source strap, Metal3 and Metal4, 3 um each | 11.3 mA | 12 mA |
 
 Contacts carry no limit in the technology LEF and are not checked. The process specification
-gives 0.3 mA a contact, and each drain's 0.263 mA spreads over its column of contacts.
+gives 0.3 mA a contact, and each drain's 0.283 mA spreads over its column of contacts.
 
 ## Checks and figures
 
