@@ -317,6 +317,67 @@ DR-21 and DR-22 were found while the ROM was drawn and its read pattern test wri
        4 errors. ``tests/test_rom_measure.py``: word lines swapped inside a cell read twice
        their Hamming distance.
 
+DR-23 to DR-27 come from a review of the plan for the tile, the coexist bench, the crossings and
+the datasheet, and DR-28 from a probe of the landed stage's extracted netlist. The rows of the
+blocks that are not built yet name the block that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - The coexist bench oscillates near 2.92 GHz on VDD to VSS when the drive returns to board
+       ground while the quad's sources reach it through the package's 1 nH.
+     - serious
+     - The bench references the drive, the TUNE levels and the sequencer to the tile's VSS, and
+       a project row holds the largest tone that is not a harmonic of 1.2 GHz 40 dB down.
+     - The coexist bench, not built (``unbuilt:bench:coexist``).
+   * - DR-24
+     - The coexist deck stops with a time step of 1e-23 s at a 10 ps maximum step when the
+       ROM bench's pulse clock drives the sequencer through an adc_bridge.
+     - serious
+     - The coexist sequencer's clock is an XSPICE d_osc with a fixed control input.
+     - The coexist bench and its unit test, not built.
+   * - DR-25
+     - At fast the extracted stage draws 10.93 mA, about 10.65 mA of it tail; with the mirror's
+       3-sigma spread the tail is about 11.0 mA, over the 2.7 mA a drain track and the 11 mA
+       of the source strap, the SRC bus and the mirror's VSS sheets that the stage was drawn for.
+     - serious
+     - The tail path is drawn for 11.3 mA: 10.65 mA times 1.035 for the 3-sigma spread (1.17 %
+       sigma over 40 samples), with about 2.5 % left for the crossings. Drain tracks 2.9 um,
+       SRC bus and VSS sheets 11.5 um, source strap 11.38 um, the mirror's XOUT bus 5.7 um.
+     - The stage generator's current check (``etalon.blocks.doubler.check_currents`` and the
+       cut counts in the drawing), with its tests in ``tests/test_doubler.py``; the crossings
+       note will give the greatest tail current.
+   * - DR-26
+     - The locked corners pair ss only with wcs and ff only with bcs, so most crossings of
+       process, res and cap cannot be reached by ``signoff sim --at``.
+     - serious
+     - The crossings study has its own configuration with a corner for each missing pairing,
+       run only by ``make crossings``.
+     - The crossings study, not built (``unbuilt:study:crossings``).
+   * - DR-27
+     - At 10 ns of settling the coexist figures measure start-up: the spur read 57.3 dBc with
+       and without the sequencer running.
+     - moderate
+     - The coexist bench settles for 50 ns, and a quiet twin runs once a corner outside CI.
+     - The coexist bench, not built.
+   * - DR-28
+     - 6,595 of the extracted stage's 9,527 wiring resistors were on VSS, and joining them cut a
+       drive run from 49.4 s to 27.1 s; the whole CI run took 229 to 269 core-minutes, over
+       two hours on a machine of 2 cores.
+     - serious
+     - Every substrate tie (rings, the bank's rails, the mirror's tie strips) takes a contact
+       every 5 um instead of every 0.34 um, which leaves 2,049 resistors on VSS. The levers
+       and their figures are in the design note Doubler stage, Extracted VSS and run time.
+     - The resistor counts and the bench times before and after in that note, and the core-
+       minutes and 2-core wall time of the clean-clone ``.ci/run`` written there.
+
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the
 supply path and a VDD-referenced bias leg, and the ROM's 10 ns phases, and found them sound. It
