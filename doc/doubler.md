@@ -97,7 +97,8 @@ That tail is the greatest the stage is expected to carry (DR-25). At the fast co
 extracted stage drew 10.93 mA, about 10.65 mA of it tail once IREF and the bias divider are
 taken off. The mirror's ratio has a sigma of 1.17 % over 40 samples, so its 3-sigma tail is
 10.65 mA times 1.035, 11.02 mA. The crossings (ff at 125 C and 52.5 uA among them) have not run
-yet, and about 2.5 % more is left for them, which gives 11.3 mA. The crossings study confirms it.
+yet, and about 2.5 % more is left for them, which gives 11.3 mA. The crossings study is to
+confirm it.
 
 | conductor | current | drawn | half the kit's figure |
 |---|---|---|---|
@@ -114,10 +115,10 @@ yet, and about 2.5 % more is left for them, which gives 11.3 mA. The crossings s
 The quad's drain tracks were widened from 1.4 um to 2.7 um for the fast corner's tail, which
 moved the tank down by 1.3 % (tune at slow, tt and fast on the extracted stage), and from 2.7 um
 to 2.9 um for the greatest tail, which moved code 0 at tt down by 3.8 MHz and code 15 by 2.3 MHz
-(the tune bench at tt, before and after, in Extracted VSS and run time, Levers). Code 6
-stays the nearest to 2.4 GHz at tt, so the tank MIM and the benches' code stay. The conductors inside the mirror
-and the quad (the mirror's VSS buses and tie strips, the quad's drain strips) are checked by
-their own generators at the kit's 105 C figures, not at half of them. On the stage the mirror's
+(the tune bench at tt, before and after, in Extracted VSS and run time, Levers). Code 6 stays
+the nearest to 2.4 GHz at tt, so the tank MIM and the benches' code stay. The conductors inside
+the mirror and the quad (the mirror's XOUT and VSS buses and tie strips, the quad's drain strips)
+are checked by their own generators at the kit's 105 C figures, not at half of them. On the stage the mirror's
 VSS buses carry less than their share, since Metal4 sheets take the current off them at six
 patches of Via3.
 
