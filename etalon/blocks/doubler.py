@@ -289,7 +289,7 @@ def _draw(cell, cells, counts, layout, tail_ma):
     # OUTP takes the 0 and 180 degree tracks on the right of the axis and OUTN the 90 and 270
     # degree tracks on the left, each through one TopMetal1 strap and Via3 to TopVia1 on its tracks.
     out_x0, out_x1 = float(layout["out_x0"]), float(layout["out_x1"])
-    device = float(quad.load()["device_current"])
+    device = tail_ma / len(quad.PHASES)
     strap = {}
     for net, side in (("OUTP", 1), ("OUTN", -1)):
         x0, x1 = sorted((snap(side * out_x0), snap(side * out_x1)))
