@@ -82,12 +82,19 @@ rom-timing: build $(VENV)/plot-installed
 signoff: build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.txt; exit $${PIPESTATUS[0]}
 
+# The unit tests, our own checks and the kit's LVS run beside signoff rather than before it, so
+# that on a machine of 2 cores neither core waits while the other runs a single-threaded step.
+# Their output goes to build/logs/own.log and is printed when both have ended; signoff prints as
+# it goes. make test fails when either fails.
 test: build
-	$(PY) -m pytest -q
-	$(MAKE) --no-print-directory checks
-	$(MAKE) --no-print-directory kit-lvs
+	@mkdir -p build/logs
+	@{ $(PY) -m pytest -q && $(MAKE) --no-print-directory checks && $(MAKE) --no-print-directory kit-lvs; } \
+	    > build/logs/own.log 2>&1 & own=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
-	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
+	wait $$own; own_status=$$?; \
+	echo; echo "== unit tests, own checks and kit-lvs: exit $$own_status"; cat build/logs/own.log; \
+	echo; echo "== signoff/pending"; cat signoff/pending; \
+	if [ $$own_status -ne 0 ]; then exit $$own_status; fi; exit $$status
 
 # The stage schematic with every cell extracted, outside CI. Each run keeps its folder under
 # build/probes, and each target extracts the cells again first.

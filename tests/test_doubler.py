@@ -186,13 +186,17 @@ def bench_code(bench):
     return code
 
 
-def extracted_stage():
-    """The stage as signoff extracts it from build/gds, which make build writes before the tests."""
+def extracted_stage(folder):
+    """The stage as signoff extracts it from build/gds, which make build writes before the tests.
+
+    Logs and netlist go under folder, away from build/signoff/tile, which signoff run empties
+    while the tests run beside it."""
     if not shutil.which("signoff"):
         raise AssertionError("no signoff on PATH")
-    result = subprocess.run(["signoff", "extract", "signoff/tile.toml", "doubler"], cwd=ROOT,
-                            capture_output=True, text=True)
-    path = ROOT / "build" / "extracted" / "doubler.spice"
+    out, to = Path(folder) / "extract", Path(folder) / "extracted"
+    result = subprocess.run(["signoff", "extract", "signoff/tile.toml", "doubler", "--out", str(out), "--to", str(to)],
+                            cwd=ROOT, capture_output=True, text=True)
+    path = to / "doubler.spice"
     if result.returncode != 0 or not path.is_file():
         raise AssertionError(f"signoff extract failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return path
@@ -201,7 +205,7 @@ def extracted_stage():
 def test_drive_code_centres_the_tank_at_tt(tmp_path):
     """The tank is centred on the extracted stage (DR-13), so the code is chosen there."""
     cells = {path.stem: path for path in sorted((ROOT / "netlist").glob("*.spice"))}
-    cells["doubler"] = extracted_stage()
+    cells["doubler"] = extracted_stage(tmp_path / "stage")
     deck(tmp_path, "tune", cells)
     figures = resonance.figures(resonance.read(tmp_path / "tune.dat"))
     assert bench_code("drive") == bench_code("ripple") == figures["centre_code"]
