@@ -23,12 +23,11 @@ RLOAD outp outn 100
 * 1 A into OUTP and out of OUTN, so V(OUTP) - V(OUTN) is the differential impedance
 ITEST outn outp dc 0 ac 1
 
-* CODE
-.param t0=0 t1=0 t2=0 t3=0
-VT0 tune0 0 {t0*vdd}
-VT1 tune1 0 {t1*vdd}
-VT2 tune2 0 {t2*vdd}
-VT3 tune3 0 {t3*vdd}
+* CODE, set by the control section: each TUNE input at 0 or at VDD
+VT0 tune0 0 0
+VT1 tune1 0 0
+VT2 tune2 0 0
+VT3 tune3 0 0
 
 XDUT in0 in90 in180 in270 outp outn tune0 tune1 tune2 tune3 iref vdd 0 doubler
 
@@ -39,17 +38,24 @@ set wr_vecnames
 
 * 25 MHz steps from 1.8 to 3.2 GHz, 2.4 GHz on a point; on the extracted stage no code moved
 * more than 17 kHz against 5 MHz steps
+*
+* The code is set with alter on the TUNE sources, not with alterparam, whose reset reads the
+* whole extracted netlist again for every code (about two thirds of the run). The operating
+* point of the extracted stage is found only by gmin stepping: plain Newton from any start,
+* the previous code's solution too, ran out of its iterations at every code, so noopiter goes
+* to gmin stepping at once (design note Doubler stage, Extracted VSS and run time).
+option noopiter
+let vdd_dc = @vdd[dc]
 let code = 0
 while code < 16
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b2 = floor(code/4) - 2*floor(code/8)
   let b3 = floor(code/8)
-  alterparam t0 = $&b0
-  alterparam t1 = $&b1
-  alterparam t2 = $&b2
-  alterparam t3 = $&b3
-  reset
+  alter vt0 dc = b0 * vdd_dc
+  alter vt1 dc = b1 * vdd_dc
+  alter vt2 dc = b2 * vdd_dc
+  alter vt3 dc = b3 * vdd_dc
   ac lin 57 1.8g 3.2g
   let z = v(outp) - v(outn)
 

@@ -373,8 +373,13 @@ blocks that are not built yet name the block that will cover them.
        two hours on a machine of 2 cores.
      - serious
      - Every substrate tie (rings, the bank's rails, the mirror's tie strips) takes a contact
-       every 5 um instead of every 0.34 um, which leaves 2,049 resistors on VSS. The levers
-       and their figures are in the design note Doubler stage, Extracted VSS and run time.
+       every 5 um instead of every 0.34 um, which leaves 2,049 resistors on VSS. Drive and ripple
+       fell by 33 and 26 % a run at tt, against the aim of half, and tune, which now sets its
+       codes without reading the netlist again, by about two thirds. The unit tests and
+       the kit's LVS run beside signoff. A two-stage mirror held the ratio rows by 0.23 % at
+       best on the schematic and is not drawn; fewer instances in the bank, the quad and the
+       mirror's cascode are refused by those cells' slot and conductor limits. The levers and
+       their figures are in the design note Doubler stage, Extracted VSS and run time.
      - The resistor counts and the bench times before and after in that note, and the core-
        minutes and 2-core wall time of the clean-clone ``.ci/run`` written there.
 

@@ -355,6 +355,7 @@ of its figures):
 | commit 4543005 | 8 | 41 min 32 s | 248.5 | 61.2 s | 171.7 s | 41.4 s | 57.4 s |
 | commit 5a84434 | 6 (cores 2 to 7) | 41 min 46 s | 203.7 | 42.0 s | 121.5 s | 35.1 s | 51.0 s |
 | commit 5a84434 | 2 (cores 0 and 1) | 108 min 25 s | 209.1 | 43.0 s | 121.9 s | 34.5 s | 56.9 s |
+| commit ea2f03a | 6 (cores 2 to 7) | 34 min 57 s | 171.5 | 33.5 s | 95.4 s | 34.0 s | 47.1 s |
 
 The run of commit 4543005 shared the machine with extraction probes, so its per-run times are
 longer than a quiet run's (the issue that filed DR-28 read 41 min 37 s and 269 core-minutes, and
@@ -365,7 +366,7 @@ cores 0 and 1 by taskset, as a machine of the guaranteed size would; it passed w
 verdict in 108 min 25 s, of which `signoff run`'s spec check took 98 min. That misses the
 specification's 60 minutes, and it is 11.6 minutes short of the 120 after which a submission is
 not taken at all. The coexist bench's 20 core-minutes would add about 10 minutes of wall time on
-2 cores, so the mirror lever below has to land before or with the coexist bench.
+2 cores.
 
 | step, commit 5a84434 | minutes | budget, core-minutes |
 |---|---|---|
@@ -384,12 +385,30 @@ wall time is somewhat longer than its CPU time, so the rows add up to a little m
 whole run's core-minutes, and the install, build, DRC, LVS and extraction are within that
 excess.
 
+The run of commit ea2f03a (the same stage as 5a84434; only a current check's figure changed)
+was held to cores 2 to 7 by taskset, as that of 5a84434 was, and its 171.5 core-minutes are the
+least of these runs.
+
 The architecture's budget is 150 core-minutes for the whole run, with the coexist bench's 20
-still to come. The run of commit 5a84434 is 54 core-minutes over it without the
-coexist bench, and the three stage benches alone take twice their 70. The lever left is the
-mirror (Extracted VSS and run time, Levers): it is about half of a drive run, and drawn as a
-two-stage mirror it would take the stage benches near their budget. The ROM bench is 20
-core-minutes over its 18, and nothing in this round touched it but the ROM's VSS count.
+still to come. The run of commit ea2f03a is 21.5 core-minutes over it without the coexist
+bench, and the three stage benches alone take about twice their 70. The ROM bench is 20
+core-minutes over its 18. Where the stage benches stand against halving their cost:
+
+- Best reached, per run at tt on the probe, against commit 4543005: drive -33 %, ripple -26 %,
+  tune about -66 % (Extracted VSS and run time, Levers). The aim was -50 % for each.
+- Three levers were tried for the rest of drive and ripple: the ripple bench's initial state (fails its 0.1 dB),
+  a two-stage mirror (holds the ratio rows on the schematic by 0.23 % at best, so not drawn)
+  and fewer instances in the bank, the quad and the mirror's cascode (refused by the drawn
+  cells' slot and by the current limits of their conductors). Each is written up under Levers.
+- Why: after the leaner VSS a drive run goes mostly to the PSP instances, about 0.2 % of a run
+  each, and more than half of them are the mirror's 253. A single-stage mirror of 200 needs its
+  201 matched fingers, and a two-stage one on this kit at 1.08 V leaves no margin on its ratio,
+  so the instance count stays until the mirror's ratio rows or its structure are taken up again
+  in the design review.
+- The coexist bench's five runs are budgeted at 20 core-minutes, and the architecture's own
+  estimate of a run (6 to 7 minutes) gives about 35. Either takes the 2-core run of commit
+  5a84434 (108 min 25 s, before the unit tests moved beside signoff) to within a few minutes of
+  the 120, or past it.
 
 ## Extracted VSS and run time
 
@@ -459,17 +478,78 @@ above.
   mirror's six-instance schematic in place of its extraction (253 PSP instances and 2,568
   resistors): the mirror is about half of a drive run. A single-stage mirror of 200 at one finger
   width needs 201 matched fingers, which the present one has, so only a two-stage mirror can
-  take this. Its middle branches draw about 0.4 mA more at a first stage of 1 to 4 (the fast
-  corner would read about 11.4 mA against the 12 mA row), and the two extra references add
-  mismatch: by hand, with the first stage's 16 um by 1 um reference, the second's 64 um by
-  1 um and a matched PMOS pair, about 1.8 % sigma against the row's 2.5 % and today's 1.17 %. A first schematic probe (not kept)
-  of such a mirror, a cascoded first stage of 1 to 4 from the bias cell's CASCODE, a PMOS pair
-  of 1 to 1 and a cascoded second stage of 1 to 50 at the present current density (fingers of
-  64 um by 1 um), read a ratio error of -8.7 % to +4.5 % over the five corners at OUT of 0.3 V
-  and 1.0 V with 16 PMOS fingers of 16 um by 1 um, against the rows' 3 %. The PMOS diode's
-  drain sat at 0.19 V at slow, which leaves the first stage's cascode no room, and at 0.64 V at
-  fast, 0.35 V from the pair's other drain, so the turnaround needs a cascode of its own within
-  1.08 V. It has not been drawn; it is the lever left.
+  take this. The first schematic probe of one, reported here before as reading -8.7 % to
+  +4.5 %, had a fault of its own deck: a text substitution of the corner's supply renamed the
+  PMOS pair's source port and left their body on a floating node, so those figures are
+  withdrawn. The probe was run again on a deck written whole by a script (in a scratch folder,
+  not kept), at the five corners with the mirror bench's conditions (the stage's bias cell, IREF
+  from VDD, OUT held at 0.3 V and 1.0 V):
+  - first stage 1 to 5, of the present 16 um by 1 um fingers, its reference cascode 30 um as
+    today, its output cascodes 5 fingers at L = 0.4 um, all from CASCODE;
+  - a PMOS pair of 1 to 1, each 10 fingers of 100 um by 4 um (smaller pairs, 10 fingers of
+    20 um by 1 um, gave up to 3.6 % in the pair alone);
+  - second stage 1 to 40, of fingers of 80 um by 1 um at today's current density, its reference
+    cascode 150 um, its output cascode today's 40 fingers of 90 um.
+
+  It would hold 12 instances in the first stage with its cascodes, 20 in the PMOS pair and 82 in
+  the second stage, about 115 with dummies in place of 253, and its middle branches draw
+  2 x 5 IREF, 0.53 mA at fast, which takes the fast corner's supply current from 10.92 mA to
+  about 11.45 mA against the 12 mA row. Its ratio error, with
+  its three parts (first stage, PMOS pair, second stage) read from zero-volt sources in the
+  branches:
+
+  | corner | 0.3 V | 1.0 V | first stage | PMOS pair | first stage's output cascodes of 20 um: 0.3 V | 1.0 V |
+  |---|---|---|---|---|---|---|
+  | tt | +0.03 % | +2.51 % | +0.71 % | +0.41 % | -1.41 % | +1.05 % |
+  | slow | -0.82 % | +2.07 % | +0.36 % | +0.14 % | -2.41 % | +0.44 % |
+  | fast | +1.60 % | +4.18 % | +1.26 % | +0.84 % | +0.21 % | +2.77 % |
+  | sf_hot | +1.03 % | +4.05 % | +1.24 % | +0.34 % | -0.53 % | +2.45 % |
+  | fs_cold | +0.03 % | +2.49 % | +0.77 % | +0.59 % | -1.34 % | +1.06 % |
+
+  The present single-stage mirror reads -1.57 % to +1.86 % on the same probe and -1.66 % to
+  +2.07 % extracted (the last run of `signoff run`). The second stage brings the same spread
+  between OUT at 0.3 V and 1.0 V, about 2.5 %, and the first stage and the PMOS pair add 0.5 %
+  to 2.1 % that grows with the supply: the PMOS pair's drains differ by PD less N, 0.08 V at
+  slow and 0.37 V at fast (the diode's drain sits at VDD less its Vsg, the other at the second
+  reference's gate, about 0.3 V), and the first stage's cascodes see their drain, PD, move with
+  it. Narrower output cascodes in the first stage centre the window (the last two columns,
+  -2.41 % to +2.77 %), but leave 0.23 % of margin on the schematic, while extraction moved the present
+  mirror's figures by up to 0.2 %. A cascode on the PMOS pair would hold their drains alike, but
+  two PMOS gate voltages and the first stage's cascode do not fit in 1.08 V (a PMOS cascode with
+  its gate on VSS sat at 0.84 V at slow, above the diode's drain, and took the pair to -2.3 %);
+  an uncascoded first stage read +1.4 % to +17.8 %, since its reference's drain sits at its gate,
+  about 0.3 V, and the output's at PD. A longer PMOS pair (L = 8 um) halves the pair's part but
+  lowers PD to 0.32 V at slow, where the first stage's cascode runs out of room (-1.69 % at
+  0.3 V there); keeping PD would take twice its width, about 32,000 um2 of gate by hand. The
+  two-stage mirror is not drawn: on this kit at 1.08 V it holds the ratio rows only by a few
+  tenths of a percent.
+- Instances and wiring of the extracted stage. To tell what the rest of a run costs, the
+  extracted stage of the last `signoff run` (commit ea2f03a) was edited in a scratch folder for
+  timing alone (not kept), and drive at tt was run on the edited netlists with the probe's
+  `--stage`, one ngspice thread each. The first two rows below ran side by side with the
+  unedited netlist, five and two runs at once; the third ran on cores of its own (`taskset`)
+  just before or after the unedited netlist on the same core, while a 2-core run of `.ci/run`
+  held cores 0 and 1:
+
+  | netlist | PSP instances | resistors | drive, CPU time |
+  |---|---|---|---|
+  | as extracted | 457 | 5,009 | 33.3 to 38.8 s in six runs |
+  | three of every four mirror output fingers, cascode fingers and dummies taken out, the others widened | 269 | 5,009 | 21.7 s (34.2 s as extracted, side by side) |
+  | half of the bank's switch fingers, of the quad's fingers and of the mirror's cascode fingers taken out, the others widened | 337 | 5,009 | 24.6 and 25.4 s (38.0 and 33.3 s as extracted, on the same core) |
+  | the mirror's XOUT, SRC and VSS each joined into one node | 457 | 1,042 | 28.3 s (38.8 s as extracted, side by side) |
+
+  Each edited netlist keeps its wiring or its devices, and every run took 3,011 time points and
+  9,057 to 9,195 iterations against the unedited 9,170, so the times compare the cost of what
+  was taken out. The widened fingers carry more per um than the narrow ones (DR-15), so the
+  second row drew 15.1 mA of supply against 10.35 mA; these netlists measure time only. Taking
+  out 188 of the 457 instances saved about 37 % of a drive run and 120 of them about 27 %, some
+  0.2 % of a run per instance, and joining the three nets saved 27 %. The other instance levers are closed by the drawn cells: the quad at 10 fingers of
+  8 um would put 0.57 mA on each drain strip over the row, over half the kit's figure that the
+  tail path keeps for 125 C (0.39 mA); the bank's switch slot of 22.4 um between the TUNE lines
+  holds no finger of 19.6 um (six fingers) or 29.4 um (four), which the generator refuses; the
+  mirror's cascode at 20 fingers of 180 um puts 1.13 mA on each 0.3 um Metal2 column, over its
+  0.6 mA, which the generator refuses. The drive times of this table carry the noise of a shared
+  machine: the same netlist ran in 33.3 s and 38.8 s.
 - Initial state of the slow bias nodes for ripple. Under drive at tt the extracted stage sits at
   GATE 0.995 V, CASCODE 0.592 V, SRC 0.611 V and IREF 0.347 V (mean over 40 to 60 ns), while
   its DC point without drive has SRC at 0.345 V. With those four nodes set by `.ic`, ripple at
@@ -477,10 +557,36 @@ above.
   56.867 dBc for the committed 40 ns without it, in 92 s against 112 s of CPU time. Neither
   holds 0.1 dB, so the bench keeps its 40 ns and no initial state. These decks were run by hand
   in a scratch folder, timed by `/usr/bin/time`, and are not kept.
-- Unit tests and the kit's LVS beside signoff. Not taken and not timed. The stage's unit test
-  runs `signoff extract` into `build/signoff/tile`, the folder that `signoff run` empties when it
-  starts, so the two cannot run side by side as written. The unit tests took 4 min 10 s on one
-  core in the run of commit 5a84434, which bounds what the 2-core run could gain.
+- Tune bench, one netlist read. The tune bench set each code with `alterparam` and `reset`, and
+  `reset` reads the whole deck again: on the extracted stage 1.4 s of netlist parsing and
+  expansion for each of the 16 codes. Each code's operating point then took Newton's 100
+  iterations without converging and went on to gmin stepping. The bench now sets the TUNE
+  sources with `alter` (their DC at 0 or at the VDD source's own value) and takes `option
+  noopiter`, which goes to gmin stepping at once. Plain Newton from the previous code's solution
+  did not converge in 400 iterations either, so the warm start alone took 3,700 iterations in
+  all and 17.5 s. On the extracted stage of commit ea2f03a with the probe's `tune --stage`, the
+  committed deck and the new one side by side on cores of their own:
+
+  | corner | before | after |
+  |---|---|---|
+  | slow | 27.6 s | 10.7 s |
+  | tt | 27.4 s | 10.9 s |
+  | fast | 23.2 s | 7.4 s |
+  | sf_hot | 28.4 s | 10.7 s |
+  | fs_cold | 25.1 s | 10.6 s |
+
+  Every figure of the five corners and every code's resonance read the same, and the written
+  impedance tables of the two decks differ by at most 2 nohm (at slow; at the other four
+  corners not at all).
+  With the tie pitch of commit 5a84434 (-14 % against commit 4543005) the tune bench is about a
+  third of what it cost on 4543005.
+- Unit tests and the kit's LVS beside signoff. Taken in commit 6bc50e2: `make test` starts the
+  unit tests, our own checks and `make kit-lvs` in the background with their output in
+  `build/logs/own.log`, runs `make signoff` in the foreground, and prints the log when both have
+  ended; it fails when either fails. The stage's unit test now extracts into its own folder
+  under pytest's temporary folder, away from `build/signoff/tile`, which `signoff run` empties.
+  In the 2-core run of commit 5a84434 those steps took 4 min 7 s (pytest) and 69 s (the kit's
+  LVS) on one core while the other waited. Its time on 2 cores is in Run time.
 
 ## Benches on the extracted stage
 
