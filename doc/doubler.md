@@ -319,7 +319,11 @@ moved much more (fund_rejection by up to 24 dB in one sample, pout by up to 0.33
 current by up to 0.55 mA), and the least rejection over the samples fell from 43.05 dB to
 41.95 dB. Since no corner run moved by more than 0.01 dB in rejection, this reads as the
 samples' mismatch falling on other devices once the extracted netlist's device order changed,
-not as a change of the circuit; no run has tested that reading.
+not as a change of the circuit. One run tested that reading: the deck of the worst sample (27)
+of the clean-clone run of commit bdfc338, run again from a scratch copy of its folder, gave
+41.9501 dB as signoff did, and 44.1347 dB with only the order of the stage's device lines
+reversed (same netlist, same seed): each mismatch draw goes to the device in that place of the
+netlist, so a sample's figures follow the order in which Magic numbers the devices.
 
 Extraction costs the rejection about 48 dB against the schematic's 97 dB: the quad's layout and
 its wiring set the floor of that row, as DR-12's probe found, and mismatch takes it down by
@@ -356,6 +360,8 @@ of its figures):
 | commit 5a84434 | 6 (cores 2 to 7) | 41 min 46 s | 203.7 | 42.0 s | 121.5 s | 35.1 s | 51.0 s |
 | commit 5a84434 | 2 (cores 0 and 1) | 108 min 25 s | 209.1 | 43.0 s | 121.9 s | 34.5 s | 56.9 s |
 | commit ea2f03a | 6 (cores 2 to 7) | 34 min 57 s | 171.5 | 33.5 s | 95.4 s | 34.0 s | 47.1 s |
+| commit bdfc338 | 6 (cores 2 to 7) | 28 min 22 s | 147.9 | 37.5 s | 84.5 s | 10.9 s | 52.4 s |
+| commit bdfc338 | 2 (cores 0 and 1) | 77 min 0 s | 150.8 | 36.9 s | 100.9 s | 11.2 s | 41.5 s |
 
 The run of commit 4543005 shared the machine with extraction probes, so its per-run times are
 longer than a quiet run's (the issue that filed DR-28 read 41 min 37 s and 269 core-minutes, and
@@ -386,29 +392,51 @@ whole run's core-minutes, and the install, build, DRC, LVS and extraction are wi
 excess.
 
 The run of commit ea2f03a (the same stage as 5a84434; only a current check's figure changed)
-was held to cores 2 to 7 by taskset, as that of 5a84434 was, and its 171.5 core-minutes are the
-least of these runs.
+was held to cores 2 to 7 by taskset, as that of 5a84434 was. Commit bdfc338 takes the tune
+bench's single netlist read and runs the unit tests, our checks and the kit's LVS beside signoff
+(Extracted VSS and run time, Levers). Its two runs were started together, one held to cores 0
+and 1 and the other to cores 2 to 7, from two clean clones; both passed with the same verdict,
+and every figure of the two agrees within 0.0002 (in its row's unit), and with the run of commit
+ea2f03a within 0.00004; no tune figure moved by more than 0.000001. The 2-core run took
+77 min 0 s, of which `signoff run`'s spec check took 73 min, 43 minutes short of the 120 and
+still 17 over the specification's 60:
+
+| step, commit bdfc338, 2 cores | minutes | budget, core-minutes |
+|---|---|---|
+| unit tests (4 min 13 s on one core), own checks and the kit's LVS (0.90), beside signoff | about 5.5 | 12 |
+| drive, 45 runs on the extracted stage | 27.7 | |
+| ripple, 45 runs | 75.7 | |
+| tune, 45 runs | 8.4 | |
+| the three stage benches | 111.8 | 70 |
+| ROM read pattern test, 45 runs | 31.1 | 18 |
+| the primitives' own benches | 1.3 | 12 |
+| faults: half_width's drive and cut_unit_cap_tune's tune at five corners, cut_unit_cap's bank | 7.4 | 14 |
+| whole run, user and system time | 150.8 | 150 |
+
+On 2 cores the run's wall time less half its core-minutes, the time a core stood idle, fell from
+3.9 minutes (5a84434) to 1.6 minutes with the tests beside signoff; the rest of the 31 minutes
+saved is the tune bench and the two runs' own spread.
 
 The architecture's budget is 150 core-minutes for the whole run, with the coexist bench's 20
-still to come. The run of commit ea2f03a is 21.5 core-minutes over it without the coexist
-bench, and the three stage benches alone take about twice their 70. The ROM bench is 20
-core-minutes over its 18. Where the stage benches stand against halving their cost:
+still to come. The runs of commit bdfc338 are at it, 147.9 and 150.8 core-minutes, without the
+coexist bench; the three stage benches still take 112 against their 70, and the ROM bench 31 to
+39 against its 18. Where the stage benches stand against halving their cost:
 
 - Best reached, per run at tt on the probe, against commit 4543005: drive -33 %, ripple -26 %,
   tune about -66 % (Extracted VSS and run time, Levers). The aim was -50 % for each.
-- Three levers were tried for the rest of drive and ripple: the ripple bench's initial state (fails its 0.1 dB),
-  a two-stage mirror (holds the ratio rows on the schematic by 0.23 % at best, so not drawn)
-  and fewer instances in the bank, the quad and the mirror's cascode (refused by the drawn
-  cells' slot and by the current limits of their conductors). Each is written up under Levers.
+- Three levers were tried for the rest of drive and ripple: the ripple bench's initial state
+  (fails its 0.1 dB), a two-stage mirror (holds the ratio rows on the schematic by 0.23 % at
+  best, so not drawn) and fewer instances in the bank, the quad and the mirror's cascode
+  (refused by the drawn cells' slot and by the current limits of their conductors). Each is
+  written up under Levers.
 - Why: after the leaner VSS a drive run goes mostly to the PSP instances, about 0.2 % of a run
   each, and more than half of them are the mirror's 253. A single-stage mirror of 200 needs its
   201 matched fingers, and a two-stage one on this kit at 1.08 V leaves no margin on its ratio,
   so the instance count stays until the mirror's ratio rows or its structure are taken up again
   in the design review.
 - The coexist bench's five runs are budgeted at 20 core-minutes, and the architecture's own
-  estimate of a run (6 to 7 minutes) gives about 35. Either takes the 2-core run of commit
-  5a84434 (108 min 25 s, before the unit tests moved beside signoff) to within a few minutes of
-  the 120, or past it.
+  estimate of a run (6 to 7 minutes) gives about 35. On 2 cores either adds 10 to 18 minutes to
+  the 77 of commit bdfc338, which leaves the run well inside the 120 and still over the 60.
 
 ## Extracted VSS and run time
 
@@ -555,8 +583,8 @@ above.
   its DC point without drive has SRC at 0.345 V. With those four nodes set by `.ic`, ripple at
   20 ps read a spur of 56.726 dBc after 10 ns of settling and 56.548 dBc after 20 ns, against
   56.867 dBc for the committed 40 ns without it, in 92 s against 112 s of CPU time. Neither
-  holds 0.1 dB, so the bench keeps its 40 ns and no initial state. These decks were run by hand
-  in a scratch folder, timed by `/usr/bin/time`, and are not kept.
+  holds 0.1 dB, so the bench keeps its 40 ns and no initial state. These decks were run outside
+  the probe in a scratch folder, timed by `/usr/bin/time`, and are not kept.
 - Tune bench, one netlist read. The tune bench set each code with `alterparam` and `reset`, and
   `reset` reads the whole deck again: on the extracted stage 1.4 s of netlist parsing and
   expansion for each of the 16 codes. Each code's operating point then took Newton's 100

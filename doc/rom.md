@@ -197,5 +197,26 @@ took 85 s on an idle machine.
 The whole `.ci/run` on commit e6a74f3 took 35 min 41 s of wall time (`make test` 2139 s), and
 13630.9 s of user and 133.5 s of system time under `/usr/bin/time`, 229.4 core-minutes on 8
 cores. The run before the ROM (commit 4a8c381) took 28 min 40 s and 187.4 core-minutes, so the
-ROM added 42 core-minutes, of which the bench is 29.6, and the whole stays under the
-architecture's 300.
+ROM added 42 core-minutes, of which the bench is 29.6, and the whole stayed under the
+architecture's budget of that time, 300. The budget is now 150 for the whole run and 18 for the
+ROM bench (architecture, Build and CI).
+
+In the clean-clone run of commit bdfc338 on six cores the ROM bench took 52.4 s per run and
+39.3 core-minutes in all. Its deck holds the five ROM cells: 5,568 equations, whose KLU factors
+hold twice the matrix's own non-zeroes (107,459 fill-ins), so that of a 39.2 s analysis at tt
+factoring takes 16.2 s and loading the devices 19.3 s (ngspice's `rusage`). Two levers were
+measured on the tt deck of a clean-clone run, copied to a scratch folder and run again with the
+cells' netlists edited or rebuilt:
+
+| netlist | VSS resistors per cell | time at tt |
+|---|---|---|
+| as extracted (commit ea2f03a), three runs beside each other | 710 | 41.3 s of CPU |
+| every cell's VSS joined into one node, beside it | 0 | 28.9 s of CPU |
+| as extracted (commit bdfc338), on a core of its own | 710 | 39.2 s of analysis |
+| the word rows' rails drawn as Metal1 alone, without Activ, pSD and contacts, beside it | 442 | 38.0 s of analysis |
+
+Most of a cell's VSS resistors hang on the four rails under the word rows, each a node with a
+resistor to 54 to 59 device terminals in signoff's netlist. Without their ties the count falls
+by 38 %, but the run by only 3 %, so that drawing is not taken. Contacts every 5 um on the rails
+(instead of every 1 um) left 683 of the 710. The ROM bench stays 21 core-minutes over its 18.
+
