@@ -293,3 +293,12 @@ def test_cuts_just_short_of_the_tail_stop():
     with pytest.raises(ValueError, match=r"Via3 carries 2.62 mA at 125 C, over its limit of 2.6 mA"):
         doubler._hold("Via3", 2.625, 13, tech.I_VIA)
     doubler._hold("Via3", 2.625, 14, tech.I_VIA)
+
+
+def test_quad_is_checked_at_a_quarter_of_the_mirrors_tail():
+    """design/quad.toml carries its own device_current, so that the quad cell is checked alone;
+    it must stay a quarter of the tail that the stage's tail path is drawn for (DR-25)."""
+    from etalon.primitives import mirror
+    tail = float(mirror.load(ROOT / "design" / "mirror.toml")["tail_current"])
+    device = float(quad.load(ROOT / "design" / "quad.toml")["device_current"])
+    assert device == pytest.approx(tail / len(quad.PHASES), abs=1e-9)

@@ -217,6 +217,6 @@ cells' netlists edited or rebuilt:
 
 Most of a cell's VSS resistors hang on the four rails under the word rows, each a node with a
 resistor to 54 to 59 device terminals in signoff's netlist. Without their ties the count falls
-by 38 %, but the run by only 3 %, so that drawing is not taken. Contacts every 5 um on the rails
+by 38 %, but the run by only 3 %, so that drawing is not taken. A trial build (not kept) with contacts every 5 um on the rails
 (instead of every 1 um) left 683 of the 710. The ROM bench stays 21 core-minutes over its 18.
 
