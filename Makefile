@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tile.toml
 
-.PHONY: all build netlists checks kit-lvs test signoff figures plots rom-timing probe-extracted probe-levers probe-stage clean
+.PHONY: all build netlists checks kit-lvs test signoff figures plots rom-timing coexist-twins probe-extracted probe-levers probe-stage clean
 
 all: signoff
 
@@ -20,7 +20,7 @@ $(VENV)/installed: pyproject.toml
 # Layouts go to build/gds. The SPICE and CDL netlists go to build/netlist, so that signoff's
 # rebuilt check compares them with the committed views under netlist/.
 ROMS := rom rom_zeros rom_ones rom_checker rom_checker_inverse
-CELLS := quad guard_ring rbias mim mim_couple mim_tank mirror capbank bias doubler $(ROMS)
+CELLS := quad guard_ring rbias mim mim_couple mim_tank mirror capbank bias doubler $(ROMS) tile
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice build/netlist/$(cell).cdl) build/netlist/rom.words
 BUILT := $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 
@@ -41,6 +41,7 @@ checks: build
 	$(PY) -m etalon.checks.ring build/gds/capbank.gds
 	$(PY) -m etalon.checks.ring build/gds/bias.gds
 	$(PY) -m etalon.checks.ring build/gds/doubler.gds
+	$(PY) -m etalon.checks.ring build/gds/tile.gds
 	for cell in $(ROMS); do $(PY) -m etalon.checks.ring build/gds/$$cell.gds || exit 1; done
 	$(PY) -m etalon.checks.rbody build/gds/rbias.gds build/netlist/rbias.spice
 	$(PY) -m etalon.checks.rbody build/gds/capbank.gds build/netlist/capbank.spice
@@ -64,7 +65,7 @@ figures: $(VENV)/plot-installed
 
 # Layout pictures by KLayout with the kit's layer properties from $PDK_ROOT. A cell joins
 # PLOTS once its layout is drawn and built into build/gds.
-PLOTS := doubler rom
+PLOTS := doubler rom tile
 PLOT_FIGURES := $(PLOTS:%=doc/figures/%_layout.png)
 
 $(PLOT_FIGURES): doc/figures/%_layout.png: build/gds/%.gds etalon/analysis/layout_plot.py | $(VENV)/installed
@@ -78,6 +79,17 @@ ROM_TIMING := build/rom-timing
 rom-timing: build $(VENV)/plot-installed
 	$(SIGNOFF) sim $(CONFIG) rom --corner tt --samples 0 --out $(ROM_TIMING)
 	$(PY) -m etalon.analysis.rom_timing $(ROM_TIMING)/spec/rom/tt/rom.dat doc/figures/rom_read.png
+
+# Twins of the coexist bench, outside CI: the sequencer's clock held and the drive returned to
+# board ground at every corner, and the 5 ps step at tt, each at the rows' 1.08 V
+TWINS := build/twins
+CORNERS := tt,slow,fast,sf_hot,fs_cold
+
+coexist-twins: build
+	$(PY) benches/probes/coexist_twins.py --out $(TWINS)
+	$(SIGNOFF) sim signoff/twins.toml coexist_quiet --corner $(CORNERS) --at vdd=1.08 --samples 0 --out $(TWINS)/quiet
+	$(SIGNOFF) sim signoff/twins.toml coexist_board --corner $(CORNERS) --at vdd=1.08 --samples 0 --out $(TWINS)/board
+	$(SIGNOFF) sim signoff/twins.toml coexist_step5 --corner tt --at vdd=1.08 --samples 0 --out $(TWINS)/step5
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.txt; exit $${PIPESTATUS[0]}

@@ -336,13 +336,15 @@ blocks that are not built yet name the block that will cover them.
      - serious
      - The bench references the drive, the TUNE levels and the sequencer to the tile's VSS, and
        a project row holds the largest tone that is not a harmonic of 1.2 GHz 40 dB down.
-     - The coexist bench, not built (``unbuilt:bench:coexist``).
+     - The project row coexist_other_tone at the five corners (design note Tile, Results), and
+       the board-ground twin at every corner (Tile, Quiet twin and board ground).
    * - DR-24
      - The coexist deck stops with a time step of 1e-23 s at a 10 ps maximum step when the
        ROM bench's pulse clock drives the sequencer through an adc_bridge.
      - serious
      - The coexist sequencer's clock is an XSPICE d_osc with a fixed control input.
-     - The coexist bench and its unit test, not built.
+     - ``tests/test_tile.py`` runs the coexist deck to its end at 10 ps on the schematic tile;
+       the 5 ps twin at tt is in the design note Tile, Results.
    * - DR-25
      - At fast the extracted stage draws 10.93 mA, about 10.65 mA of it tail; with the mirror's
        3-sigma spread the tail is about 11.0 mA, over the 2.7 mA a drain track and the 11 mA
@@ -366,7 +368,8 @@ blocks that are not built yet name the block that will cover them.
        and without the sequencer running.
      - moderate
      - The coexist bench settles for 50 ns, and a quiet twin runs once a corner outside CI.
-     - The coexist bench, not built.
+     - The quiet twin's figures at every corner in the design note Tile, and the bench's
+       core-minutes there, Run time.
    * - DR-28
      - 6,595 of the extracted stage's 9,527 wiring resistors were on VSS, and joining them cut a
        drive run from 49.4 s to 27.1 s; the whole CI run took 229 to 269 core-minutes, over
@@ -382,6 +385,44 @@ blocks that are not built yet name the block that will cover them.
        their figures are in the design note Doubler stage, Extracted VSS and run time.
      - The resistor counts and the bench times before and after in that note, and the core-
        minutes and 2-core wall time of the clean-clone ``.ci/run`` written there.
+
+DR-29 to DR-31 were found while the tile and its coexist bench were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - On the extracted tile KLU stopped the coexist deck at 4e-19 s ("timestep too small" at
+       the VDD pin), since the tile reaches the bench's ground only through the two pins'
+       inductors and its level floats at the first tiny steps. The schematic ran.
+     - serious
+     - The deck sets ``rshunt=1e12``. A 1 kohm or 1 pF from the tile's VSS to ground, either
+       inductor shorted, or ngspice's default solver also ran; the shunt changes no element of
+       the package.
+     - The five coexist runs in CI and the unit test of the deck.
+   * - DR-30
+     - The sequencer's charge drawn as ``ddt()`` of the clock in a B source sent the supply to
+       -2 V at one clock edge with no decap; drawn as the rectified current of a capacitor driven
+       by the clock, it was 20 times the charge set, from the trapezoidal rule's ringing.
+     - serious
+     - The charge is drawn as logic pulses of 100 ps at each clock edge, scaled by the charge
+       over the width. A deck of the source alone draws 192.9 fC a clock period for 193.0 fC.
+     - That deck's figure in the design note Tile, Coexist bench.
+   * - DR-31
+     - Without a decap the schematic tile bounces 103 mVpp at tt, and with 16 pF still 13.4
+       mVpp, as the package's 2 nH rings with the tile's capacitance near 800 MHz on the
+       sequencer's 100 MHz harmonics. The spur row held at 65.6 dBc in every case.
+     - moderate
+     - The decap is 32.5 pF, six MIMs of 60 by 60 um under the VDD band, for a goal of 10 mVpp,
+       half of the ripple row's 20 mVpp.
+     - The coexist bench's bounce at the five corners and the decap table in the design note
+       Tile.
 
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the

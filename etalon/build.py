@@ -3,7 +3,7 @@ import sys
 from functools import partial
 from pathlib import Path
 
-from etalon.blocks import doubler, rom
+from etalon.blocks import doubler, rom, tile
 from etalon.primitives import capbank, guard_ring, mim, mirror, quad, resistor
 
 GENERATORS = {
@@ -18,6 +18,7 @@ GENERATORS = {
     "bias": doubler.build_bias,
     "doubler": doubler.build,
     **{name: partial(rom.build, name) for name in rom.CELLS},
+    "tile": tile.build,
 }
 
 

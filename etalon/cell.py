@@ -74,6 +74,7 @@ class Cell:
         child.copy_tree(part.top)
         kept = self.cells if own_views else self.parts
         kept += [subckt for subckt in [*part.parts, part.subckt] if subckt not in kept]
+        self.cells += [subckt for subckt in part.cells if subckt not in self.cells]
         return child
 
     def place(self, child, x=0.0, y=0.0):

@@ -173,6 +173,7 @@ J_METAL1 = 1.0                  # mA per um of width
 J_METAL2_TO_4 = 2.0             # mA per um of width, Metal2 to Metal5
 I_VIA = 0.4                     # mA per cut, Via1 to Via4
 I_TOPVIA1 = 1.4                 # mA per cut
+J_TOPMETAL1 = 15.0              # mA per um of width
 I_TOPVIA2 = 10.0                # mA per cut
 HOT_DERATING = 0.5              # share of the 105 C figures that the stage's tail path takes at 125 C
 

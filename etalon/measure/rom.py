@@ -42,10 +42,16 @@ def read_words(path):
     return words
 
 
-def read_run(table, words_path):
+def read_run(table, words_path, cells=None):
     """The run's waveforms by cell, held against the words file: each cell's word lines,
-    sense outputs and outputs, keyed by word or bit."""
+    sense outputs and outputs, keyed by word or bit. Given cells, only those are held, and the
+    other cells of the words file and of the table are left out."""
     words = read_words(words_path)
+    if cells is not None:
+        for cell in cells:
+            if cell not in words:
+                raise ValueError(f"{words_path}: no words of {cell}")
+        words = {cell: words[cell] for cell in cells}
     columns = read_table(table)
     for name in ("time", "vdd", "latch"):
         if name not in columns:
@@ -65,23 +71,24 @@ def read_run(table, words_path):
             raise ValueError(f"{table}: no column wsel{word}")
 
     # columns by cell
-    cells = {}
+    held = {}
     for name, values in columns.items():
         if match := COLUMN.fullmatch(name):
             kind, cell, index = match[1], match[2], int(match[3])
-            cells.setdefault(cell, {"wl": {}, "bl": {}, "so": {}, "q": {}})[kind][index] = values
-    for cell in cells:
+            if cells is None or cell in words:
+                held.setdefault(cell, {"wl": {}, "bl": {}, "so": {}, "q": {}})[kind][index] = values
+    for cell in held:
         if cell not in words:
             raise ValueError(f"{words_path}: no words of {cell}, which {table} holds")
     for cell, programmed in words.items():
-        if cell not in cells:
+        if cell not in held:
             raise ValueError(f"{table}: no columns of {cell}")
         width = len(next(iter(programmed.values())))
         wanted = {"wl": set(programmed), "so": set(range(width)), "q": set(range(width))}
-        if any(waves["bl"] for waves in cells.values()):
+        if any(waves["bl"] for waves in held.values()):
             wanted["bl"] = set(range(width))
         for kind, indices in wanted.items():
-            found = set(cells[cell][kind])
+            found = set(held[cell][kind])
             if absent := sorted(indices - found):
                 raise ValueError(f"{table}: no column {kind}_{cell}_{absent[0]}")
             if extra := sorted(found - indices):
@@ -89,7 +96,7 @@ def read_run(table, words_path):
                 raise ValueError(f"{words_path}: no {what} {extra[0]} of {cell}, whose {kind}_{cell}_{extra[0]} {table} holds")
 
     return {"table": table, "words": words, "time": time, "level": vdd / 2, "latch": columns["latch"],
-            "selects": selects, "cells": cells}
+            "selects": selects, "cells": held}
 
 
 # WAVEFORMS

@@ -12,7 +12,9 @@ ring, and Primitives). The doubler stage places and routes those cells as one la
 drive, ripple and tune benches hold it to the specification's rows on its extracted netlist
 (design note Doubler stage). The ROM is drawn as the tuning words and four pattern cells, and its
 read pattern test reads them on their extracted netlists from an XSPICE sequencer (design note
-ROM). The conduction-angle study, the network loss and the stage budget
+ROM). The tile places the stage and the ROM on one supply with its decoupling capacitor, and the
+coexist bench runs it behind the package model while the sequencer reads the tuning words (design
+note Tile). The conduction-angle study, the network loss and the stage budget
 are in code (design note Conduction angle and network loss, and `etalon/analysis/budget.py`). The notes
 are under `doc/`. Everything else stands in `signoff/pending`.
 
@@ -34,6 +36,8 @@ in `PLOTS` of the Makefile with KLayout and the kit's layer properties to
 and `make probe-stage` runs them on the stage's own extraction, all outside CI (design note
 Doubler stage, sections Benches on the extracted stage and Probe with every cell extracted).
 `make rom-timing` runs the ROM bench once at tt and draws one read to `doc/figures/rom_read.png`.
+`make coexist-twins` runs the twins of the coexist bench outside CI: the sequencer's clock held
+and the drive returned to board ground at every corner, and the 5 ps step at tt (design note Tile).
 
 The build needs Python 3.11 or newer with `venv`, and the packages of `pyproject.toml` from PyPI
 (klayout, gdstk, numpy, scipy, spicelib, pytest, and matplotlib for the figures), which are all
@@ -55,7 +59,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | etalon/ | the core: tech (layers and rules), netlist writer, cell object, `python -m etalon.build` |
 | etalon/primitives/ | mos rows, quad, guard_ring, resistor, mim, mirror, capbank, each drawing its layout and writing its netlist |
-| etalon/blocks/ | the stage, laid out from the primitives, its bias cell, and the ROM |
+| etalon/blocks/ | the stage, laid out from the primitives, its bias cell, the ROM, and the tile that places both |
 | etalon/checks/ | our own layout checks: gate centroid of the quad, guard ring closure, rppd body sizes, the kit's LVS runner |
 | etalon/analysis/ | conduction-angle currents and efficiencies, network loss, the stage budget, the deck runner, figures, the ROM's timing diagram |
 | etalon/measure/ | the benches' figures from the waveforms each deck writes (tones, resonance, ROM reads), run by signoff after each deck |

@@ -1,0 +1,224 @@
+# Tile
+
+The tile places the doubler stage and the ROM of tuning words side by side on one VDD and one
+VSS, with an on-chip decoupling capacitor between them. The generator
+(`etalon/blocks/tile.py`, parameters in `design/tile.toml`) places the two cells as they are
+built alone, draws the rails, the decap and the tile's own guard ring, and writes the layout,
+the SPICE view and the CDL view from the same parameters. The tile is 428.8 by 334.0 um.
+
+![tile layout](figures/tile_layout.png)
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| IN0, IN90, IN180, IN270 | input | the stage's quadrature drive, Metal5 at the lower edge |
+| OUTP, OUTN | output | the stage's outputs, TopMetal2 at the upper edge, where the tank hangs |
+| TUNE0 to TUNE3 | input | the bank's code, Metal2 at the upper edge |
+| IREF | input | the tail mirror's reference, Metal2 at the right edge |
+| WSEL0 to WSEL3, PRE_N, LATCH | input | the ROM's word selects, precharge and latch, Metal4 at the upper edge |
+| Q0 to Q7 | output | the ROM's latched word, Metal4 at the upper edge |
+| VDD | supply | TopMetal1 tab from the VDD band at the upper edge, left of the outputs |
+| VSS | supply | the tile ring's Metal1 at the foot of the VSS trunk, lower edge |
+
+The ROM's outputs and the stage's TUNE inputs stay separate ports, since the chip's controller
+loads the chosen word into the bank. Every port is labelled in the top cell on the metal that
+carries it to the edge, and the placed cells carry no label, as in the stage.
+
+## Floorplan
+
+The stage keeps its own coordinates. A Metal4 VSS trunk runs up the channel on its right from the
+tile ring's lower band to the decap strip. The stage's two VSS sheets, which leave the mirror
+over the stage's right ring, run on into it, so the tail current returns on Metal4 alone. The ROM
+sits right of the trunk, under the VDD band, and its ring reaches the trunk on Metal1 with a
+stack. Each ROM port leaves its Metal3 track by a Via3 clear of the track's Via2 and runs up on
+Metal4 to the upper edge. The ROM's VDD track takes a Metal4 strip over its last 20 um with 19
+Via3, which runs out past the ROM's right side and up to the band. The stage's divider feed runs
+up the left side the same way from the stage's VDD port.
+
+The VDD band is TopMetal1 across the tile above the stage, 61.65 um high, and the decap row lies
+under it. Each MIM's top plate is part of the band, and the bottom plates reach south onto one
+Metal5 strip on VSS, which the trunk meets with a row of 29 Via4 clear of the MIMs by MIM.i. The
+tile ring encloses everything, so the ring closure check sees one closed ring around every gate
+and the VSS label on its Metal1.
+
+## Rails
+
+The rails are checked as the stage's tail path is (design note Doubler stage, Tail path): the kit's
+maximum DC current densities of the SG13G2 process specification, Section 2.15, at 105 C, and
+half of them at 125 C. The generator stops with a ValueError when one falls short.
+
+| conductor | current | drawn | half the kit's figure |
+|---|---|---|---|
+| VSS trunk, Metal4 | 11.3 mA, the stage's greatest tail | 12 um | 12 mA |
+| stage's VSS sheets into the trunk, Metal4 | 11.3 mA | 43.1 and 44.8 um | 87.9 mA |
+| Via1, Via2 and Via3 of the trunk's foot on the ring | 11.3 mA | 300 cuts each | 60 mA |
+| VDD band, TopMetal1 | 11.3 mA | 61.65 um | 462 mA |
+| divider and ROM feeds, Metal4 | 1 mA | 1 um | 1 mA |
+| Via3 onto the ROM's VDD track | 1 mA | 19 cuts | 3.8 mA |
+
+On the chip the tank's supply tap lands on the band beside the outputs and the tail returns on
+the trunk, so both rails are sized for the stage's whole current. In the coexist bench the tank
+hangs on the VDD port itself, so the band carries only the divider's and the ROM's current
+there. The divider draws about 0.35 mA (1.2 V over 3.4 kohm), and the ROM's mean current at
+100 MHz stays well under 1 mA, the figure each feed is checked at.
+
+## Checks
+
+`tile` is listed in `signoff/tile.toml` with `parasitics = "rc"`, so signoff runs the kit's DRC
+deck, LVS by Magic and netgen, and extraction with R and C on it. `make kit-lvs` runs the kit's
+KLayout LVS deck on it from its CDL view, which carries the stage's and the ROM's subcircuits,
+and `make checks` runs our ring closure check on it. The extracted tile holds 603 devices and
+7,010 wiring resistors (signoff extract of the committed tile), about 650 more than the stage and
+the ROM alone.
+
+## Decap
+
+The decap is six cap_cmim of 60 by 60 um, 5.41 pF each by hand (1.5 fF/um2 and 40 aF/um), 32.5 pF
+in all. It is sized from the settled bounce of the coexist bench, against a goal of 10 mVpp, half
+of the 20 mVpp on VDD at which the specification's ripple row holds the stage.
+
+By hand, the largest charge that the tile draws at one clock edge is the precharge of the
+bitlines that the last word discharged (word 0 holds four 0s, 4 times about 25 fF at 1.08 V, 108
+fC), the sequencer's own 104.5 fC (below), and some 40 fC for the word line, the sense inverters
+and the latch, about 250 fC. Drawn faster than the package can answer, it comes off the decap,
+and the supply steps by Q/C: about 15 mV at 16 pF and 7.7 mV at 32.5 pF. The step then rings with
+the two pins' 2 nH near 630 MHz at 32.5 pF, with a Q of about 8 against the package's 1 ohm, so
+the peak-to-peak bounce is of the order of the step.
+
+The coexist deck at tt on the schematic tile, with the decap changed in the tile's view and
+nothing else (runs of the working tree before this note, one each):
+
+| decap | bounce, mVpp | spur, dBc | other tone, dBc |
+|---|---|---|---|
+| none | 102.9 | 65.65 | 63.01 (4.4 GHz) |
+| 8.1 pF, 3 MIMs of 60 by 30 um | 18.6 | 65.59 | 63.41 (3.4 GHz) |
+| 16.2 pF, 6 MIMs of 60 by 30 um | 13.4 | 65.60 | 61.51 (3.2 GHz) |
+| 32.5 pF, 6 MIMs of 60 by 60 um, drawn | 9.4 | 65.60 | 64.53 (3.0 GHz) |
+| 48.7 pF, 6 MIMs of 60 by 90 um | 5.4 | 65.60 | 74.48 (3.0 GHz) |
+
+Without the decap the bounce is 103 mVpp, which by Q/C puts the cells' own VDD to VSS capacitance
+near 2.4 pF. With the decap drawn the extracted tile reads 6.9 mVpp at tt and at most 9.3 mVpp, at fast (Results).
+The bounce of the schematic runs is a tone near the package's resonance (800 MHz with 16.2 pF, a
+3.1 mV line), on the sequencer's 100 MHz harmonics. The other tone moves with it: the largest
+non-harmonic tone of the output sits at 2.4 GHz plus that resonance.
+
+## Coexist bench
+
+`benches/coexist.sp` runs the extracted tile while the sequencer reads the four tuning words.
+
+- Each supply pin is 1 nH and 0.5 ohm. The tank inductors (3.2 nH, Q = 12) and IREF hang on the
+  tile's VDD port, and the 100 ohm load sits between OUTP and OUTN.
+- The drive is the drive bench's, each phase a delayed sine from 50 ohm, through a controlled
+  source referenced to the tile's VSS port (DR-23). TUNE holds code 6, the drive code, at the
+  tile's own levels: TUNE1 and TUNE2 follow the tile's VDD through controlled sources.
+- The sequencer is the ROM bench's, clocked by an XSPICE d_osc at 100 MHz with a fixed control
+  input (DR-24). Each output drives an inverter of kit devices (P 4 um, N 2 um, L 0.13 um) on the
+  tile's VDD and VSS, so the ROM inputs' charge comes from the tile's supply.
+- The sequencer's internal charge is drawn from the tile's VDD into its VSS by a behavioural
+  source, as a 100 ps pulse at each clock edge (below).
+- The deck settles for 50 ns (DR-27), then takes one read sequence of the four words, 160 ns or
+  192 periods of 1.2 GHz, linearized at 160 ns / 16384, so every sideband of the sequence
+  (multiples of 6.25 MHz) falls on a bin. The maximum step is 10 ps.
+
+The latch closes at 70, 110, 150 and 190 ns, so all four words are read in the window, words 2,
+3, 0 and 1 in that order. `etalon.measure.coexist` reads the figures from the deck's two tables.
+
+| figure | meaning | row |
+|---|---|---|
+| coexist.read_errors | bits of the four words of rom read wrong, by etalon.measure.rom against netlist/rom.words | rom_read_activity, stretch, at 1.08 V |
+| coexist.spur_dbc | largest bin within 100 MHz of 2.4 GHz other than the carrier, below the carrier | coexist_spur, at least 40 dBc |
+| coexist.other_tone_dbc | largest bin from DC to 7.2 GHz that is neither a harmonic of 1.2 GHz nor within 100 MHz of one, below the carrier | coexist_other_tone, at least 40 dBc |
+| coexist.pout_dbm | 2.4 GHz power into the 100 ohm load | recorded |
+| coexist.vdd_bounce_mv | peak-to-peak of VDD against VSS at the tile's ports over the window | recorded |
+
+The measure also prints the offset of the spur and the frequency of the other tone, and the deck
+prints the mean supply current and the mean port level. The measure fails when the largest bin
+within 100 MHz of 2.4 GHz is not the carrier's, so a carrier off its bin is never read as a
+clean spectrum.
+
+### Two fixes in the deck
+
+- KLU stopped the extracted tile at 4e-19 s with "timestep too small" at the VDD pin. The tile
+  reaches the bench's ground only through the two pins' inductors, so its level floats at the
+  first tiny steps. With either inductor shorted, with a 1 kohm or 1 pF from the tile's VSS to
+  ground, or with ngspice's default solver, it ran. The deck sets `rshunt=1e12`, 1 Tohm from
+  every node to ground, which draws nothing that shows.
+- A sequencer charge drawn as `ddt()` of the clock in a B source sent the supply to -2 V at one
+  clock edge with no decap, and the same charge drawn as the rectified current of a capacitor
+  driven by the clock drew 20 times the charge, through the trapezoidal rule's ringing. The
+  pulses are now logic, and a 2 ns deck of the source alone draws 192.9 fC a clock period against
+  the 193.0 fC set.
+
+### Sequencer charge
+
+The charge comes from the internal power of the kit's standard-cell Liberty, files
+`sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` and
+`sg13g2_stdcell_fast_1p32V_m40C.lib` (libraries of the same names, revision 0.1.4), whose power
+tables are in pJ (pF times V squared; the kit's data sheet of the typical library heads them
+"Internal switching power (pJ)"). The cells that stand for the XSPICE models:
+
+| model in the deck | instances | cell |
+|---|---|---|
+| d_dff, inverted output unused | APHASE1 to 3, AADVANCE, AWORD0 to 3 | sg13g2_dfrbpq_1, RESET_B high |
+| d_dff, inverted output on phase0_n | APHASE0 | sg13g2_dfrbp_1, RESET_B high |
+| d_inverter | ACLOCK_N | sg13g2_inv_1 |
+| d_and | ASELECT0 to 3 | sg13g2_and2_1 |
+
+Every entry is read at an input transition of 0.0966 ns, the index nearest the deck's 100 ps
+edges, and the least load, 0.001 pF, with no interpolation. The flop's clock-to-Q energy is on
+its Q pin (related to CLK); its CLK rise power is 0 in the states where Q switches and a table
+where Q holds, and its CLK fall power depends on D and Q. At typ a rising clock costs 24.6 fJ
+where Q rises, 25.6 fJ where Q falls and 10.4 fJ where Q holds; the inverter 1.5 fJ an edge and
+the AND gate 7.7 and 5.5 fJ for an output rise and fall.
+
+In one word of four clock periods, every rising edge moves one phase flop up and one down and
+clocks the other two with Q held, and every edge turns the clock inverter. The advance flop,
+clocked by the falling clock, rises and falls once a word, and its rise clocks the word ring, one
+flop up and one down. One select rises and falls. The D pins are charged at every change of the
+Q that drives them. The events of the advance flop and the word ring count on the falling edge
+that causes them. Summed and divided by each library's own supply:
+
+| library | supply | charge a rising edge | a falling edge | at 1.08 V (Q times 1.08 V / supply) |
+|---|---|---|---|---|
+| sg13g2_stdcell_typ_1p20V_25C | 1.2 V | 94.95 fC | 111.79 fC | 85.46 and 100.61 fC |
+| sg13g2_stdcell_slow_1p08V_125C | 1.08 V | 85.55 fC | 94.35 fC | 85.55 and 94.35 fC |
+| sg13g2_stdcell_fast_1p32V_m40C | 1.32 V | 108.17 fC | 127.73 fC | 88.50 and 104.51 fC |
+
+Every coexist run is at 1.08 V, and the deck takes the greatest, the fast library's 88.50 and
+104.51 fC, at every corner. That is 193.0 fC a clock period, a mean of 19.3 uA. For APHASE0 both
+of the dfrbp_1's output tables (Q and Q_N) are added, which may count its clock-to-output energy
+twice; with that flop read as a dfrbpq_1 the typical charges are 80.37 and 110.99 fC. The
+charge of the wires between the cells (about 52 fC a word at typ) and the clock's own net are not
+in the internal power and are left out, while the ROM inputs' charge comes from the drivers above.
+
+## Results
+
+The coexist bench on the extracted tile at the five corners, each at the rows' 1.08 V (`signoff sim
+signoff/tile.toml coexist` of the tree that was committed as the tile's first commit; the
+clean-clone CI run of that commit gave the same figures, Run time). pout is set beside the drive
+bench's on the extracted stage at the same corner and 1.08 V, with an ideal supply.
+
+| corner | read errors | spur, dBc | other tone, dBc | pout, dBm | drive bench pout, dBm | bounce, mVpp | supply, mA |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 63.21 (-6.25 MHz) | 76.23 (3.0 GHz) | 0.458 | 0.563 | 6.88 | 10.31 |
+| slow | 0 | 57.00 (+6.25 MHz) | 80.88 (2.506 GHz) | -0.561 | -0.411 | 5.86 | 9.80 |
+| fast | 0 | 70.32 (-6.25 MHz) | 72.48 (3.0 GHz) | 1.006 | 1.072 | 9.26 | 10.84 |
+| sf_hot | 0 | 58.46 (+6.25 MHz) | 76.92 (3.0 GHz) | -0.577 | -0.455 | 7.23 | 9.84 |
+| fs_cold | 0 | 68.79 (+6.25 MHz) | 75.60 (3.0 GHz) | 1.077 | 1.161 | 6.89 | 10.81 |
+
+rom_read_activity, coexist_spur and coexist_other_tone hold at every corner. The least spur is
+57.0 dBc at slow and the least other tone 72.5 dBc at fast. Behind the package the stage gives
+0.07 to 0.15 dB less than on the ideal supply, as its port sits about 10 mV under the supply (the
+mean supply current times the two pins' 1 ohm). The bounce stays under the 10 mVpp goal at every
+corner, with 0.7 mV to spare at fast.
+
+The 5 ps twin at tt read STEP5_TEXT
+
+## Quiet twin and board ground
+
+QUIET_TABLE
+
+## Run time
+
+RUNTIME_TEXT
