@@ -9,12 +9,14 @@ from etalon.cell import Cell
 from etalon.primitives import guard_ring, mim, mirror, wiring
 from etalon.tech import snap
 
+_hold = doubler._hold     # a conductor at the 125 C derating, as the stage's tail path is checked
+
 STAGE_PORTS = [port for port in doubler.PORTS if port not in ("VDD", "VSS")]
 ROM_PORTS = [port for port in rom.PORTS if port not in ("VDD", "VSS")]
 PORTS = STAGE_PORTS + ROM_PORTS + ["VDD", "VSS"]
 
-# The divider of the stage draws VDD over about 3.4 kohm; the ROM's mean current at its clock
-# stays well under a milliampere. Each feed is checked at this bound.
+# The stage's divider draws about 0.35 mA, and the ROM with its sequencer about 50 uA on average
+# at 100 MHz (tile note, Rails). Each feed is checked at this bound.
 FEED_CURRENT = 1.0        # mA
 
 
@@ -32,8 +34,8 @@ def build(params=None, source="design/tile.toml"):
 
     cell = Cell("tile", PORTS, source)
     sub = cell.subckt
-    sub.instance("STAGE", doubler._ports(stage_cell), [port for port in doubler.PORTS])
-    sub.instance("MEMORY", doubler._ports(rom_cell), [port for port in rom.PORTS])
+    sub.instance("STAGE", doubler._ports(stage_cell), list(doubler.PORTS))
+    sub.instance("MEMORY", doubler._ports(rom_cell), list(rom.PORTS))
     _draw(cell, stage_cell, rom_cell, layout, decap, tail)
     return cell
 
@@ -226,8 +228,3 @@ def _spots(track, via2, x0, x1):
 def _cut(cell, spec, x, y):
     half = snap(tech.VN_A / 2)
     cell.box(spec, snap(x - half), snap(y - half), snap(x + half), snap(y + half))
-
-
-def _hold(name, current, amount, per_unit):
-    """A conductor at the 125 C derating, as the stage's tail path is checked."""
-    doubler._hold(name, current, amount, per_unit)

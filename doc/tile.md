@@ -87,7 +87,8 @@ the two pins' 2 nH near 630 MHz at 32.5 pF, with a Q of about 8 against the pack
 the peak-to-peak bounce is of the order of the step.
 
 The coexist deck at tt on the schematic tile, with the decap changed in the tile's view and
-nothing else (runs of the working tree before this note, one each):
+nothing else (scratch runs made before commit a82c44e with its deck less the 1 Tohm shunt of
+the fixes below, one each):
 
 | decap | bounce, mVpp | spur, dBc | other tone, dBc |
 |---|---|---|---|
@@ -98,7 +99,10 @@ nothing else (runs of the working tree before this note, one each):
 | 48.7 pF, 6 MIMs of 60 by 90 um | 5.4 | 65.60 | 74.48 (3.0 GHz) |
 
 Without the decap the bounce is 103 mVpp, which by Q/C puts the cells' own VDD to VSS capacitance
-near 2.4 pF. With the decap drawn the extracted tile reads 6.9 mVpp at tt and at most 9.3 mVpp, at fast (Results).
+near 2.4 pF. On the extracted tile at tt the bounce is 6.88 mVpp with the decap drawn and 64.8
+mVpp with its six MIM devices taken out of the extracted netlist and every wire left (scratch
+runs of the tree of commit a82c44e); without it the other tone rises to 67.9 dBc at 4.2 GHz and the spur
+stays at 63.1 dBc. With the decap the bounce is at most 9.3 mVpp, at fast (Results).
 The bounce of the schematic runs is a tone near the package's resonance (800 MHz with 16.2 pF, a
 3.1 mV line), on the sequencer's 100 MHz harmonics. The other tone moves with it: the largest
 non-harmonic tone of the output sits at 2.4 GHz plus that resonance.
@@ -107,8 +111,10 @@ non-harmonic tone of the output sits at 2.4 GHz plus that resonance.
 
 `benches/coexist.sp` runs the extracted tile while the sequencer reads the four tuning words.
 
-- Each supply pin is 1 nH and 0.5 ohm. The tank inductors (3.2 nH, Q = 12) and IREF hang on the
-  tile's VDD port, and the 100 ohm load sits between OUTP and OUTN.
+- Each supply pin is 1 nH and 0.5 ohm, the package model of the tile's plan (Doubler tile architecture,
+  Tile and coexistence), and the supply behind them is the rows' 1.08 V. The tank inductors
+  (3.2 nH, Q = 12) and IREF hang on the tile's VDD port, and the 100 ohm load sits between OUTP
+  and OUTN.
 - The drive is the drive bench's, each phase a delayed sine from 50 ohm, through a controlled
   source referenced to the tile's VSS port (DR-23). TUNE holds code 6, the drive code, at the
   tile's own levels: TUNE1 and TUNE2 follow the tile's VDD through controlled sources.
@@ -194,18 +200,18 @@ in the internal power and are left out, while the ROM inputs' charge comes from 
 
 ## Results
 
-The coexist bench on the extracted tile at the five corners, each at the rows' 1.08 V (`signoff sim
-signoff/tile.toml coexist` of the tree that was committed as the tile's first commit; the
-clean-clone CI run of that commit gave the same figures, Run time). pout is set beside the drive
-bench's on the extracted stage at the same corner and 1.08 V, with an ideal supply.
+The coexist bench on the extracted tile at the five corners, each at the rows' 1.08 V, from the
+clean-clone `.ci/run` of commit a82c44e (its signoff run's spec folder). pout is set beside the
+drive bench's on the extracted stage at the same corner and 1.08 V with an ideal supply
+(`signoff sim signoff/tile.toml drive --at vdd=1.08` of the same tree).
 
 | corner | read errors | spur, dBc | other tone, dBc | pout, dBm | drive bench pout, dBm | bounce, mVpp | supply, mA |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 63.21 (-6.25 MHz) | 76.23 (3.0 GHz) | 0.458 | 0.563 | 6.88 | 10.31 |
+| tt | 0 | 63.18 (+6.25 MHz) | 76.13 (3.0 GHz) | 0.458 | 0.563 | 6.88 | 10.31 |
 | slow | 0 | 57.00 (+6.25 MHz) | 80.88 (2.506 GHz) | -0.561 | -0.411 | 5.86 | 9.80 |
-| fast | 0 | 70.32 (-6.25 MHz) | 72.48 (3.0 GHz) | 1.006 | 1.072 | 9.26 | 10.84 |
+| fast | 0 | 70.28 (-6.25 MHz) | 72.48 (3.0 GHz) | 1.006 | 1.072 | 9.26 | 10.84 |
 | sf_hot | 0 | 58.46 (+6.25 MHz) | 76.92 (3.0 GHz) | -0.577 | -0.455 | 7.23 | 9.84 |
-| fs_cold | 0 | 68.79 (+6.25 MHz) | 75.60 (3.0 GHz) | 1.077 | 1.161 | 6.89 | 10.81 |
+| fs_cold | 0 | 68.79 (+6.25 MHz) | 75.59 (3.0 GHz) | 1.077 | 1.161 | 6.89 | 10.81 |
 
 rom_read_activity, coexist_spur and coexist_other_tone hold at every corner. The least spur is
 57.0 dBc at slow and the least other tone 72.5 dBc at fast. Behind the package the stage gives
@@ -213,12 +219,50 @@ rom_read_activity, coexist_spur and coexist_other_tone hold at every corner. The
 mean supply current times the two pins' 1 ohm). The bounce stays under the 10 mVpp goal at every
 corner, with 0.7 mV to spare at fast.
 
-The 5 ps twin at tt read STEP5_TEXT
+Signoff extracts the tile afresh in every run, and its node pieces come out split and named
+differently each time. A scratch run of the same tree on another extraction read the same
+figures at slow, sf_hot and fs_cold, and at tt and fast the spur moved by up to 0.04 dB and the
+other tone by 0.1 dB.
+
+The 5 ps twin at tt (`make coexist-twins`, same tree, on its own extraction) read a spur of 63.12 dBc against
+63.21 at 10 ps in the scratch run of the active deck and 63.18 in CI, an other tone of 75.73 against 76.23 dBc, pout 0.469 against 0.458
+dBm, a bounce of 6.90 against 6.88 mVpp and no read error. 10 ps holds the spur and pout within 0.1 dB; the other tone
+moves by 0.5 dB at 76 dBc, 36 dB from its limit.
 
 ## Quiet twin and board ground
 
-QUIET_TABLE
+`make coexist-twins` runs two twins of the coexist deck at every corner, each at 1.08 V on the
+extracted tile, scratch runs of the tree of commit a82c44e. The quiet twin holds the sequencer's clock low, so nothing
+but the stage moves the supply; the board-ground twin returns the four drive sources to the
+bench's ground, so the drive's current closes its loop through the VSS pin (DR-23).
+
+| corner | quiet spur, dBc | quiet other tone, dBc | quiet bounce, mVpp | quiet supply, mA | board spur, dBc | board other tone, dBc | board bounce, mVpp |
+|---|---|---|---|---|---|---|---|
+| tt | 63.13 | 86.40 (2.506 GHz) | 1.67 | 10.26 | 63.41 | 70.86 (3.0 GHz) | 6.71 |
+| slow | 57.00 | 80.77 (2.506 GHz) | 1.91 | 9.76 | 57.05 | 75.37 (3.0 GHz) | 5.69 |
+| fast | 69.95 | 92.84 (2.506 GHz) | 2.00 | 10.79 | 69.57 | 68.02 (3.0 GHz) | 8.63 |
+| sf_hot | 58.47 | 82.27 (2.506 GHz) | 2.05 | 9.79 | 58.52 | 71.67 (3.0 GHz) | 7.01 |
+| fs_cold | 68.62 | 91.35 (2.506 GHz) | 1.69 | 10.76 | 68.31 | 71.19 (3.0 GHz) | 6.72 |
+
+- The spur is the stage's own. With the clock held it reads within 0.4 dB of the running
+  sequencer at every corner, always 6.25 MHz from the carrier, the first bin. DR-27 traced that
+  bin to the carrier's own drift after start-up. It is lowest at slow and sf_hot, the two corners
+  at 125 C.
+- The sequencer's share is the other tone and most of the bounce. The other tone falls from 81 to
+  93 dBc quiet to 72 to 81 dBc running, at 3.0 GHz, the carrier plus the package's resonance,
+  and the bounce rises from 1.7 to 2.0 mVpp quiet to 5.9 to 9.3 mVpp running. The sequencer and
+  the ROM draw 47 uA on average at tt (10.306 against 10.259 mA), of which the sequencer's
+  internal charge is 19.3 uA.
+- Returned to board ground, the stage does not oscillate at any corner. The other tone reads
+  68.0 to 75.4 dBc, 3 to 5 dB under the on-chip drive, still at 3.0 GHz and 28 dB from its limit,
+  and the read errors stay at 0. The schematic case of DR-23 (a steady tone near 2.92 GHz, with
+  20 pF of decap) is not seen with the drawn 32.5 pF on the extracted tile, nor with 16.2 pF on
+  the schematic (58.3 dBc at 3.2 GHz, in the same scratch runs as the decap table).
 
 ## Run time
 
-RUNTIME_TEXT
+A coexist run took 548 s on average (509 to 590 s, from the writing of each deck to its log) in
+the clean-clone `.ci/run` of commit a82c44e on 8 cores, 45.7 core-minutes for the five runs. That
+run shared the machine with eight scratch runs of the twins for its first 17 minutes and took
+42 min (2,518 s) and 241.8 core-minutes in all, so its times are high; the unshared run is
+below.
