@@ -60,8 +60,9 @@ half of them at 125 C. The generator stops with a ValueError when one falls shor
 On the chip the tank's supply tap lands on the band beside the outputs and the tail returns on
 the trunk, so both rails are sized for the stage's whole current. In the coexist bench the tank
 hangs on the VDD port itself, so the band carries only the divider's and the ROM's current
-there. The divider draws about 0.35 mA (1.2 V over 3.4 kohm), and the ROM's mean current at
-100 MHz stays well under 1 mA, the figure each feed is checked at.
+there. The divider draws about 0.35 mA (1.2 V over 3.4 kohm), and the ROM with its sequencer 47
+uA on average at tt (Quiet twin and board ground), both under the 1 mA that each feed is checked
+at.
 
 ## Checks
 
@@ -74,13 +75,13 @@ the ROM alone.
 
 ## Decap
 
-The decap is six cap_cmim of 60 by 60 um, 5.41 pF each by hand (1.5 fF/um2 and 40 aF/um), 32.5 pF
-in all. It is sized from the settled bounce of the coexist bench, against a goal of 10 mVpp, half
+The decap is six cap_cmim of 60 by 60 um, 5.41 pF each from the kit's typical density and fringe
+(1.5 fF/um2 and 40 aF/um), 32.5 pF in all. It is sized from the settled bounce of the coexist bench, against a goal of 10 mVpp, half
 of the 20 mVpp on VDD at which the specification's ripple row holds the stage.
 
-By hand, the largest charge that the tile draws at one clock edge is the precharge of the
-bitlines that the last word discharged (word 0 holds four 0s, 4 times about 25 fF at 1.08 V, 108
-fC), the sequencer's own 104.5 fC (below), and some 40 fC for the word line, the sense inverters
+In a hand estimate, the largest charge that the tile draws at one clock edge is the precharge of the
+bitlines that the last word discharged (every word holds four 0s, so four bitlines of about 25 fF
+at 1.08 V, 108 fC), the sequencer's own 104.5 fC (below), and some 40 fC for the word line, the sense inverters
 and the latch, about 250 fC. Drawn faster than the package can answer, it comes off the decap,
 and the supply steps by Q/C: about 15 mV at 16 pF and 7.7 mV at 32.5 pF. The step then rings with
 the two pins' 2 nH near 630 MHz at 32.5 pF, with a Q of about 8 against the package's 1 ohm, so
@@ -103,9 +104,11 @@ near 2.4 pF. On the extracted tile at tt the bounce is 6.88 mVpp with the decap 
 mVpp with its six MIM devices taken out of the extracted netlist and every wire left (scratch
 runs of the tree of commit a82c44e); without it the other tone rises to 67.9 dBc at 4.2 GHz and the spur
 stays at 63.1 dBc. With the decap the bounce is at most 9.3 mVpp, at fast (Results).
-The bounce of the schematic runs is a tone near the package's resonance (800 MHz with 16.2 pF, a
-3.1 mV line), on the sequencer's 100 MHz harmonics. The other tone moves with it: the largest
-non-harmonic tone of the output sits at 2.4 GHz plus that resonance.
+With a decap the bounce of the schematic runs is led by the sequencer's 100 MHz harmonic nearest
+the package's resonance: 2.95 mV at 800 MHz with 16.2 pF and 2.36 mV at 600 MHz with 32.5 pF.
+Without it the stage's own 4.8 GHz leads (7.5 mV). The other tone moves with the resonance,
+since the largest non-harmonic tone of the output sits at 2.4 GHz plus that harmonic (3.4, 3.2
+and 3.0 GHz from 8.1 to 48.7 pF).
 
 ## Coexist bench
 
@@ -153,8 +156,8 @@ clean spectrum.
 - A sequencer charge drawn as `ddt()` of the clock in a B source sent the supply to -2 V at one
   clock edge with no decap, and the same charge drawn as the rectified current of a capacitor
   driven by the clock drew 20 times the charge, through the trapezoidal rule's ringing. The
-  pulses are now logic, and a 2 ns deck of the source alone draws 192.9 fC a clock period against
-  the 193.0 fC set.
+  pulses are now logic, and a deck of the source alone draws 192.9 fC a clock period over 160 ns
+  against the 193.0 fC set.
 
 ### Sequencer charge
 
@@ -183,7 +186,10 @@ clocks the other two with Q held, and every edge turns the clock inverter. The a
 clocked by the falling clock, rises and falls once a word, and its rise clocks the word ring, one
 flop up and one down. One select rises and falls. The D pins are charged at every change of the
 Q that drives them. The events of the advance flop and the word ring count on the falling edge
-that causes them. Summed and divided by each library's own supply:
+that causes them. In the fast library a word's events sum to 571.1 fJ on its four rising edges
+(the phase flops 456.4, the advance flop's clock and D pins 89.7, the selects 16.7 and the clock
+inverter 8.3) and to 674.4 fJ on its four falling ones, so a rising edge draws 571.1 fJ / 4 /
+1.32 V = 108.17 fC and a falling one 127.73 fC. For each library:
 
 | library | supply | charge a rising edge | a falling edge | at 1.08 V (Q times 1.08 V / supply) |
 |---|---|---|---|---|
@@ -261,8 +267,23 @@ bench's ground, so the drive's current closes its loop through the VSS pin (DR-2
 
 ## Run time
 
-A coexist run took 548 s on average (509 to 590 s, from the writing of each deck to its log) in
-the clean-clone `.ci/run` of commit a82c44e on 8 cores, 45.7 core-minutes for the five runs. That
-run shared the machine with eight scratch runs of the twins for its first 17 minutes and took
-42 min (2,518 s) and 241.8 core-minutes in all, so its times are high; the unshared run is
-below.
+A coexist run took 481 s on average (at most 499 s, from the writing of each deck to its log) in
+the clean-clone `.ci/run` of commit 8714d62 pinned to six cores, 40.1 core-minutes for the five
+runs. The architecture's budget gave the bench 20 core-minutes and DR-27 estimated 35, so the
+bench is about twice its budget. Its length (50 ns of settling and a 160 ns window) and its 10 ps
+step are the issue's, and a run of 210 ns at 10 ps on 603 devices and 7,010 resistors costs what
+the stage's drive bench costs per nanosecond times about 1.3 for the ROM's equations, so no lever
+is left inside the bench.
+
+That run took 41 min 29 s of wall time (2,488.6 s, `make test` 2,485 s) and 13,063.6 s of user and
+137.5 s of system time, 220.0 core-minutes, against the 150 that the architecture aims at for the
+whole run. A run pinned to the other two cores was started beside it, as for the stage's
+levers, and both shared the machine. Per run in it: drive 51.8 s, ripple 115.6 s, tune 13.4 s
+and the ROM bench 45.7 s, against 37.5, 84.5, 10.9 and 52.4 s in the same pairing of runs of
+commit bdfc338 (design note Doubler stage, Run time), so the stage's benches ran about a third
+slower this time on the same netlists, beside the five coexist runs. The 2-core run had not ended
+when this note was written.
+
+The clean-clone `.ci/run` of commit a82c44e on 8 cores shared the machine with eight scratch runs
+of the twins for its first 17 minutes, and took 42 min (2,517.8 s) and 241.8 core-minutes, with
+548 s per coexist run.
