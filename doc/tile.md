@@ -226,9 +226,11 @@ mean supply current times the two pins' 1 ohm). The bounce stays under the 10 mV
 corner, with 0.7 mV to spare at fast.
 
 Signoff extracts the tile afresh in every run, and its node pieces come out split and named
-differently each time. A scratch run of the same tree on another extraction read the same
-figures at slow, sf_hot and fs_cold, and at tt and fast the spur moved by up to 0.04 dB and the
-other tone by 0.1 dB.
+differently each time. Over three extractions of the same tile (a scratch run, and the CI runs of
+commits a82c44e and 8714d62) slow, sf_hot and fs_cold read the same figures within 0.003 dB. At
+tt the spur read 63.18 to 63.30 dBc and the other tone 76.08 to 76.23 dBc, and in the run of
+8714d62 the largest other tone was at 125 MHz (76.08 dBc) in place of 3.0 GHz; at fast the spur
+read 70.28 to 70.32 dBc.
 
 The 5 ps twin at tt (`make coexist-twins`, same tree, on its own extraction) read a spur of 63.12 dBc against
 63.21 at 10 ps in the scratch run of the active deck and 63.18 in CI, an other tone of 75.73 against 76.23 dBc, pout 0.469 against 0.458
