@@ -37,3 +37,22 @@ def printed(result):
     lines = result.stdout.splitlines()
     assert all(re.fullmatch(r"\w+ = -?\d+(\.\d+)?", line) for line in lines), lines
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def top_shapes(gds):
+    """(library, top cell, its own labels) of a GDS file, read with gdstk."""
+    library = gdstk.read_gds(str(gds))
+    top, = library.top_level()
+    return library, top, {label.text: label for label in top.labels}
+
+
+def check_port_labels(gds, name, ports):
+    """Every port labelled on a metal's text layer in the top cell name, and no placed cell
+    labelled, since the kit's flat LVS would name the top cell's nets after those labels."""
+    library, top, labels = top_shapes(gds)
+    assert top.name == name
+    assert sorted(labels) == sorted(ports)
+    texts = set(tech.TEXT_OF.values())
+    for port, label in labels.items():
+        assert (label.layer, label.texttype) in texts, port
+    assert [cell.name for cell in library.cells if cell.labels and cell.name != name] == []

@@ -10,7 +10,7 @@ from etalon import build, netlist, tech
 from etalon.blocks import doubler
 from etalon.measure import resonance, spectrum
 from etalon.primitives import quad
-from readback import gate_sizes
+from readback import check_port_labels, gate_sizes, top_shapes
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -213,23 +213,9 @@ def test_drive_code_centres_the_tank_at_tt(tmp_path):
 
 # LAYOUT
 
-def top_shapes(gds):
-    """(library, top cell, its own labels) of a GDS file, read with gdstk."""
-    import gdstk
-    library = gdstk.read_gds(str(gds))
-    top, = library.top_level()
-    return library, top, {label.text: label for label in top.labels}
-
-
 def test_every_port_labelled_on_metal_in_the_top_cell_and_nowhere_else(built):
     gds, _ = built["doubler"]
-    library, top, labels = top_shapes(gds)
-    assert sorted(labels) == sorted(doubler.PORTS)
-    texts = {text for metal, text in tech.TEXT_OF.items()}
-    for name, label in labels.items():
-        assert (label.layer, label.texttype) in texts, name
-    # the kit's flat LVS would name the stage's nets after labels in the placed cells
-    assert [cell.name for cell in library.cells if cell.labels and cell.name != "doubler"] == []
+    check_port_labels(gds, "doubler", doubler.PORTS)
 
 
 def test_outputs_on_mirrored_lines_of_equal_length(built):

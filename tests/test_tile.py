@@ -9,6 +9,7 @@ from etalon import netlist, tech
 from etalon.blocks import doubler, rom, tile
 from etalon.measure import coexist
 from etalon.measure.spectrum import read_table
+from readback import check_port_labels
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE_L, PACKAGE_R = 1e-9, 0.5            # each pin of benches/coexist.sp
@@ -45,22 +46,9 @@ def test_decap_is_the_row_of_mims_from_vdd_to_vss(built):
         assert netlist.spice_number(element.params["l"]) * 1e6 == pytest.approx(decap["l"])
 
 
-def top_shapes(gds):
-    import gdstk
-    library = gdstk.read_gds(str(gds))
-    top, = library.top_level()
-    return library, top, {label.text: label for label in top.labels}
-
-
 def test_every_port_labelled_on_metal_in_the_top_cell_and_no_placed_cell_labelled(built):
     gds, _ = built["tile"]
-    library, top, labels = top_shapes(gds)
-    assert top.name == "tile"
-    assert sorted(labels) == sorted(tile.PORTS)
-    texts = set(tech.TEXT_OF.values())
-    for name, label in labels.items():
-        assert (label.layer, label.texttype) in texts, name
-    assert [cell.name for cell in library.cells if cell.labels and cell.name != "tile"] == []
+    check_port_labels(gds, "tile", tile.PORTS)
 
 
 def test_vss_label_sits_on_the_tile_ring():

@@ -99,7 +99,7 @@ def _draw(cell, stage_cell, rom_cell, layout, decap, tail):
     box(tech.METAL4, *strip)
     cuts = 0
     for x in _spots(track, via2, strip[0], track[2]):
-        _cut(cell, tech.VIA3, x, snap((track[1] + track[3]) / 2))
+        rom._cut(cell, tech.VIA3, x, snap((track[1] + track[3]) / 2))
         cuts += 1
     _hold("Via3 onto the ROM's VDD track", FEED_CURRENT, cuts, tech.I_VIA)
     right_stack = (snap(right_x0 - (stack - feed) / 2), strip_y0, snap(right_x1 + (stack - feed) / 2), snap(strip_y0 + stack))
@@ -184,7 +184,7 @@ def _draw(cell, stage_cell, rom_cell, layout, decap, tail):
         track, via2 = _track(rom_cell, memory, net)
         x = _spots(track, via2, track[0], track[2])[0]
         y = snap((track[1] + track[3]) / 2)
-        _cut(cell, tech.VIA3, x, y)
+        rom._cut(cell, tech.VIA3, x, y)
         box(tech.METAL4, snap(x - half), snap(y - tech.VN_A / 2 - tech.VN_C1), snap(x + half), edge[3])
         cell.label(net, tech.METAL4, snap(x - half), inner[3], snap(x + half), edge[3])
 
@@ -223,8 +223,3 @@ def _spots(track, via2, x0, x1):
     if not spots:
         raise ValueError(f"no room for a Via3 on the track at {track}")
     return spots
-
-
-def _cut(cell, spec, x, y):
-    half = snap(tech.VN_A / 2)
-    cell.box(spec, snap(x - half), snap(y - half), snap(x + half), snap(y + half))
