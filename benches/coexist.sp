@@ -149,11 +149,13 @@ meas tran idd_ma avg supply_ma from=50n to=210n
 meas tran vdd_port_v avg vdd_port from=50n to=210n
 
 * OUTPUT AND BOUNCE, on the uniform grid
-linearize v(outp) v(outn) v(vdd_t) v(vss_t) i(VSUPPLY)
+* The ROM's own rail is VDD_ROM, a net of the tile's schematic, so every extraction keeps its name.
+linearize v(outp) v(outn) v(vdd_t) v(vss_t) v(xdut.vdd_rom) i(VSUPPLY)
 let vd = v(outp) - v(outn)
 let vdd = v(vdd_t) - v(vss_t)
+let vdd_rom = v(xdut.vdd_rom) - v(vss_t)
 let supply = -i(VSUPPLY)
-wrdata coexist.dat vd vdd supply
+wrdata coexist.dat vd vdd vdd_rom supply
 .endc
 
 .end

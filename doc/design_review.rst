@@ -424,6 +424,58 @@ DR-29 to DR-31 were found while the tile and its coexist bench were built.
      - The coexist bench's bounce at the five corners and the decap table in the design note
        Tile.
 
+DR-32 to DR-34 come from a circuit review of the landed tile and its coexist bench, which read
+the tile's sources and the last run's tables, probed one copy of the fast coexist deck and added
+tones to that run's waveform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-32
+     - The VSS label sat on the tile ring's Metal1 at the foot of the trunk, 12.0 um wide, and
+       the whole VSS current leaves the tile there: about 0.94 mA/um at the stage's greatest tail,
+       against the 0.5 mA/um that the rails keep for 125 C. No check held that conductor, and the
+       trunk was checked at the tail alone.
+     - serious
+     - VSS is labelled on the trunk's Metal4 where it crosses the ring at the lower edge, and the
+       trunk is 14 um wide. The generator checks the Metal4 that it reads under the label, and
+       the trunk, at the tile's whole VSS current: the tail's 11.3 mA, both supply feeds at the
+       1 mA that each is checked at, and IREF at 52.5 uA, 13.35 mA against 14 mA. The ring
+       closure check follows a label on an upper metal down its via stack to the ring's Metal1.
+     - A tile test that reads the metal under the VSS label from the GDS with gdstk, cases just
+       under the trunk's width and the port's, and the ring check's cases on the tile with its
+       Via1 or Via3 taken out.
+   * - DR-33
+     - The other-tone row left out every bin within 100 MHz of 0, 1.2, 3.6, 4.8, 6.0 and 7.2 GHz.
+       Tones added to the fast run's waveform at 1.25, 1.3 and 4.75 GHz (20 dBc), 3.55 GHz (15
+       dBc) and 56.25 MHz (10 dBc) left both coexist rows unmoved, so an oscillation beside a
+       harmonic would pass.
+     - serious
+     - The other tone takes every bin from DC to 7.2 GHz except the bins of the harmonics of 1.2
+       GHz themselves and the 100 MHz either side of the carrier, which the spur row judges. The
+       row only becomes stricter.
+     - Measure tests with single tones at 1.3 GHz (30 dBc), 1.25, 3.55 and 4.75 GHz and 56.25
+       MHz, each read at its own level, and tests that the harmonics' bins and the spur's band
+       stay out. The coexist runs before and after are in the design note Tile, Results.
+   * - DR-34
+     - The ROM's VDD reached the band through a Metal4 neck 0.4 um wide, where the rails' table
+       gave 1 um and checked 1 mA, and on the fast coexist deck the ROM's own rail bounced 32.8
+       mVpp against 9.27 mVpp at the ports. Only the ports' bounce was recorded.
+     - moderate
+     - The ROM runs on its own rail, VDD_ROM: 2 um Metal4 straps over its VDD and VSS tracks (the
+       VSS one out of the trunk), an rppd of about 41 ohm from the band's feed, and 29.4 pF of
+       decap under the ROM. Every conductor of the feed is checked at 1 mA on its drawn width.
+       VDD_ROM is a net of the tile's schematic, so every extraction keeps its name, and the
+       coexist bench records its bounce against the VSS port beside the ports' bounce.
+     - The coexist bench's rom_bounce_mv at the five corners, and a tile test that finds no
+       Metal4 of the ROM's supply under 1 um wide.
+
 The first review also worked the push-push sign of the harmonics, the -3 dBm and 45 ohm budget,
 the 1.249 dB network loss, the MIM corners, the cut_unit_cap fault, the ripple spur through the
 supply path and a VDD-referenced bias leg, and the ROM's 10 ns phases, and found them sound. It

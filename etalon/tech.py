@@ -176,6 +176,7 @@ I_TOPVIA1 = 1.4                 # mA per cut
 J_TOPMETAL1 = 15.0              # mA per um of width
 I_TOPVIA2 = 10.0                # mA per cut
 HOT_DERATING = 0.5              # share of the 105 C figures that the stage's tail path takes at 125 C
+J_RPPD = 1.2                    # mA per um of width, rppd (Section 2.8, 11 years at 105 C)
 
 # MODEL LIMITS
 NMOS_LV = "sg13_lv_nmos"

@@ -16,7 +16,8 @@ POUT_DBM = 10 * math.log10(CARRIER_V ** 2 / 200 / 1e-3)
 START = 50e-9
 WINDOW = 160e-9
 SAMPLES = 16384
-NAMES = ["read_errors", "spur_dbc", "spur_mhz", "other_tone_dbc", "other_tone_ghz", "pout_dbm", "vdd_bounce_mv"]
+NAMES = ["read_errors", "spur_dbc", "spur_mhz", "other_tone_dbc", "other_tone_ghz", "pout_dbm", "vdd_bounce_mv",
+         "rom_bounce_mv"]
 
 
 # SYNTHETIC TABLES
@@ -43,11 +44,12 @@ def sines(time, tones):
             for moment in time]
 
 
-def window_table(path, tones=None, time=None, vd=None, vdd=None):
+def window_table(path, tones=None, time=None, vd=None, vdd=None, vdd_rom=None):
     time = grid() if time is None else time
     vd = sines(time, tones or {}) if vd is None else vd
     vdd = [1.2] * len(time) if vdd is None else vdd
-    return write_table(path, {"time": time, "vd": vd, "vdd": vdd})
+    vdd_rom = [1.2] * len(time) if vdd_rom is None else vdd_rom
+    return write_table(path, {"time": time, "vd": vd, "vdd": vdd, "vdd_rom": vdd_rom})
 
 
 def figures(path, **table):
@@ -156,18 +158,42 @@ def test_other_tone_reads_on_its_side_of_40(tmp_path, dbc):
     assert found["other_tone_ghz"] == pytest.approx(1.9)
 
 
-@pytest.mark.parametrize("frequency, kept", [
-    (50e6, False),
-    (3.65e9, False),
-    (4.7e9, False),
-    (3.70625e9, True),
-    (0.3e9, True),
-], ids=["DC + 50 MHz", "3.6 GHz + 50 MHz", "4.8 GHz - 100 MHz", "3.6 GHz + 106.25 MHz", "0.3 GHz"])
-def test_tones_beside_harmonics_are_left_out(tmp_path, frequency, kept):
+@pytest.mark.parametrize("frequency, dbc", [
+    (1.3e9, 30),
+    (1.25e9, 20),
+    (3.55e9, 15),
+    (4.75e9, 20),
+    (56.25e6, 10),
+    (50e6, 30),
+    (3.65e9, 30),
+    (4.7e9, 30),
+    (6.25e6, 30),
+    (7.19375e9, 30),
+    (2.50625e9, 30),
+    (2.29375e9, 30),
+], ids=["1.3 GHz", "1.25 GHz", "3.55 GHz", "4.75 GHz", "56.25 MHz", "DC + 50 MHz", "3.6 GHz + 50 MHz",
+        "4.8 GHz - 100 MHz", "first bin", "7.2 GHz - 6.25 MHz", "first bin past the spur band above",
+        "first bin past the spur band below"])
+def test_tone_beside_a_harmonic_reads_at_its_level(tmp_path, frequency, dbc):
+    # the oscillations and sequencer tones of DR-33, each alone beside the carrier
+    found = figures(tmp_path / "window.dat", tones={frequency: dbc})
+    assert found["other_tone_dbc"] == pytest.approx(dbc, abs=1e-3)
+    assert found["other_tone_ghz"] == pytest.approx(frequency / 1e9)
+    assert (found["other_tone_dbc"] > 40) == (dbc > 40)
+
+
+@pytest.mark.parametrize("frequency", [0.0, 1.2e9, 3.6e9, 4.8e9, 6.0e9, 7.2e9, 2.45e9, 2.5e9, 2.3e9],
+                         ids=["DC", "1.2 GHz", "3.6 GHz", "4.8 GHz", "6.0 GHz", "7.2 GHz", "spur band",
+                              "spur band's upper edge", "spur band's lower edge"])
+def test_harmonics_and_the_spur_band_are_left_out(tmp_path, frequency):
     # a tone at 30 dBc against one at 70 dBc, which is the other tone whenever the first is left out
-    found = figures(tmp_path / "window.dat", tones={frequency: 30, 1.9e9: 70})
-    assert found["other_tone_ghz"] == pytest.approx(frequency / 1e9 if kept else 1.9)
-    assert found["other_tone_dbc"] == pytest.approx(30 if kept else 70, abs=1e-3)
+    time = grid()
+    vd = sines(time, {1.9e9: 70} if frequency == 0 else {frequency: 30, 1.9e9: 70})
+    if frequency == 0:
+        vd = [value + below(30) for value in vd]
+    found = figures(tmp_path / "window.dat", vd=vd)
+    assert found["other_tone_ghz"] == pytest.approx(1.9)
+    assert found["other_tone_dbc"] == pytest.approx(70, abs=1e-3)
 
 
 @pytest.mark.parametrize("high, low", [(45, 50), (50, 45)])
@@ -187,6 +213,28 @@ def test_bounce_hand_value(tmp_path):
            for moment in time]
     found = figures(tmp_path / "window.dat", vdd=vdd)
     assert found["vdd_bounce_mv"] == pytest.approx(5.0, abs=1e-4)
+    assert found["rom_bounce_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("port, rom", [(3.0, 8.0), (8.0, 3.0)])
+def test_port_and_rom_bounce_read_their_own_columns(tmp_path, port, rom):
+    # a dip at one sample on each column, of unequal depth, in both orders
+    time = grid()
+    vdd = [1.08] * len(time)
+    vdd_rom = [1.08] * len(time)
+    vdd[5000] -= port * 1e-3
+    vdd_rom[9000] -= rom * 1e-3
+    found = figures(tmp_path / "window.dat", vdd=vdd, vdd_rom=vdd_rom)
+    assert found["vdd_bounce_mv"] == pytest.approx(port, abs=1e-4)
+    assert found["rom_bounce_mv"] == pytest.approx(rom, abs=1e-4)
+
+
+def test_bounce_leaves_out_the_repeated_last_sample(tmp_path):
+    # the window's last sample is the next period's first, so a step there is not in the window
+    time = grid()
+    vdd_rom = [1.08] * len(time)
+    vdd_rom[-1] -= 20e-3
+    assert figures(tmp_path / "window.dat", vdd_rom=vdd_rom)["rom_bounce_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 # WINDOW FAILURES
@@ -258,7 +306,8 @@ def garble(path):
     return path
 
 
-@pytest.mark.parametrize("case", ["missing window", "missing rom table", "garbled line", "missing column", "150 ns"])
+@pytest.mark.parametrize("case", ["missing window", "missing rom table", "garbled line", "missing column",
+                                  "no rom rail", "150 ns"])
 def test_cli_fails(tmp_path, capsys, case):
     window = tmp_path / "coexist.dat"
     table = rom_table(tmp_path / "coexist_rom.dat")
@@ -270,6 +319,9 @@ def test_cli_fails(tmp_path, capsys, case):
     elif case == "missing column":
         time = grid()
         write_table(window, {"time": time, "vd": sines(time, {})})
+    elif case == "no rom rail":
+        time = grid()
+        write_table(window, {"time": time, "vd": sines(time, {}), "vdd": [1.2] * len(time)})
     elif case == "150 ns":
         window_table(window, time=grid(150e-9))
     assert coexist.main([str(window), str(table), str(WORDS)]) == 1

@@ -345,6 +345,8 @@ def build(name="rom", params=None, source="design/rom.toml"):
     # VSS of the channel to the ring on both sides
     vss = track_y[(None, N_DIFF, "VSS")]
     xs = spans[(None, N_DIFF, "VSS")]
+    cell.tracks = {"VSS": (snap(min(inner[0] - ring / 2, min(xs)) - 0.25), snap(vss - WIRE / 2),
+                           snap(max(inner[2] + ring / 2, max(xs)) + 0.25), snap(vss + WIRE / 2))}
     for x_ring in (snap(inner[0] - ring / 2), snap(inner[2] + ring / 2)):
         cell.box(tech.METAL3, snap(min(x_ring, min(xs)) - 0.25), snap(vss - WIRE / 2),
                  snap(max(x_ring, max(xs)) + 0.25), snap(vss + WIRE / 2))

@@ -51,9 +51,37 @@ def load(path, cell=None):
     return layout, top
 
 
+# Metals from the top down, each with the via layer to the metal below it
+STACK = [(tech.TOPMETAL2, tech.TOPVIA2), (tech.TOPMETAL1, tech.TOPVIA1), (tech.METAL5, tech.VIA4),
+         (tech.METAL4, tech.VIA3), (tech.METAL3, tech.VIA2), (tech.METAL2, tech.VIA1), (tech.METAL1, None)]
+
+
+def _labelled_metal1(layout, top, net):
+    """The Metal1 that a label of net reaches, on its own metal or down through the vias of the
+    stack under it. A label placed higher follows only shapes below, so a via stack that is cut
+    at any level leaves nothing."""
+    reached = kdb.Region()
+    for metal, via in STACK:
+        shapes = _region(layout, top, metal).merged()
+        if not reached.is_empty():
+            reached = shapes.interacting(reached)
+        index = layout.find_layer(*tech.TEXT_OF[metal])
+        if index is not None:
+            texts = top.begin_shapes_rec(index)
+            while not texts.at_end():
+                shape = texts.shape()
+                if shape.is_text() and shape.text_string == net:
+                    point = texts.trans() * kdb.Point(shape.text.x, shape.text.y)
+                    reached += shapes.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
+                texts.next()
+        if via is not None:
+            reached = _region(layout, top, via).interacting(reached)
+    return reached
+
+
 def check(path, net="VSS", cell=None):
     """The p+ substrate ring is one closed loop around every gate, tied through contacts to
-    the Metal1 that carries the label net."""
+    the Metal1 that carries the label net, or that the label reaches through stacked vias."""
     layout, top = load(path, cell)
     activ = _region(layout, top, tech.ACTIV)
     pplus = (activ & _region(layout, top, tech.PSD)).merged()
@@ -81,19 +109,9 @@ def check(path, net="VSS", cell=None):
         ring = around[0]
 
     # TIE TO THE NET
-    metal = _region(layout, top, tech.METAL1).merged()
-    labelled = kdb.Region()
-    index = layout.find_layer(*tech.METAL1_TEXT)
-    if index is not None:
-        texts = top.begin_shapes_rec(index)
-        while not texts.at_end():
-            shape = texts.shape()
-            if shape.is_text() and shape.text_string == net:
-                point = texts.trans() * kdb.Point(shape.text.x, shape.text.y)
-                labelled += metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
-            texts.next()
+    labelled = _labelled_metal1(layout, top, net)
     if labelled.is_empty():
-        result.faults.append(f"no {net} label on Metal1")
+        result.faults.append(f"no {net} label on a metal that reaches Metal1")
         return result
     contacts = _region(layout, top, tech.CONT) & kdb.Region(ring)
     if contacts.is_empty():

@@ -8,7 +8,7 @@ from etalon.measure import rom
 from etalon.measure.spectrum import CARRIER, FUNDAMENTAL, WHOLE, check_scale, dbm, periods, ratio_db, read_table
 
 SEQUENCE = 6.25e6       # one read sequence, four words of 40 ns
-BAND = 100e6            # either side of the carrier and of each harmonic
+BAND = 100e6            # either side of the carrier, the spur's band
 HARMONICS = 6           # DC to 7.2 GHz
 CELL = "rom"
 
@@ -93,9 +93,9 @@ def tones(time, vd):
     # spur beside the carrier
     spur = max((k for k in band if k != carrier), key=lambda k: amplitudes[k])
 
-    # other tone, away from every harmonic
-    near = {k for n in range(HARMONICS + 1) for k in range(n * harmonic - reach, n * harmonic + reach + 1)}
-    other = max((k for k in range(len(amplitudes)) if k not in near), key=lambda k: amplitudes[k])
+    # other tone, every bin but the harmonics' own and the spur's band
+    judged = {n * harmonic for n in range(HARMONICS + 1)} | set(band)
+    other = max((k for k in range(len(amplitudes)) if k not in judged), key=lambda k: amplitudes[k])
 
     return {
         "spur_dbc": ratio_db(level, amplitudes[spur], "spur_dbc"),
@@ -106,17 +106,22 @@ def tones(time, vd):
     }
 
 
+def bounce(values):
+    """Peak to peak in mV over the spectrum's samples, so the repeat of the next period's first
+    is left out."""
+    return (max(values[:-1]) - min(values[:-1])) * 1e3
+
+
 def window_figures(path):
-    columns = read_table(path, ["time", "vd", "vdd"])
-    time, vdd = columns["time"], columns["vdd"]
+    columns = read_table(path, ["time", "vd", "vdd", "vdd_rom"])
+    time = columns["time"]
     try:
         check_window(time)
         figures = tones(time, columns["vd"])
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-
-    # Bounce over the spectrum's samples, so the repeat of the next period's first is left out.
-    figures["vdd_bounce_mv"] = (max(vdd[:-1]) - min(vdd[:-1])) * 1e3
+    figures["vdd_bounce_mv"] = bounce(columns["vdd"])
+    figures["rom_bounce_mv"] = bounce(columns["vdd_rom"])
     return figures
 
 
@@ -132,9 +137,10 @@ def measure(window, table, words):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m etalon.measure.coexist",
-                                     description="Spurs, other tones and supply bounce of the stage while the ROM "
-                                                 "reads, and the bits that the ROM reads wrong.")
-    parser.add_argument("window", type=Path, help="linearized wrdata table of time, vd and vdd")
+                                     description="Spurs, other tones and supply bounce of the stage and of the "
+                                                 "ROM's own rail while the ROM reads, and the bits that the ROM "
+                                                 "reads wrong.")
+    parser.add_argument("window", type=Path, help="linearized wrdata table of time, vd, vdd and vdd_rom")
     parser.add_argument("rom_table", type=Path, nargs="?", help="wrdata table of the ROM over the whole run")
     parser.add_argument("words", type=Path, nargs="?", help="words file of the ROM cells")
     parser.add_argument("--held", action="store_true",

@@ -63,4 +63,23 @@ name = "no VSS label"
 cell = "guard_ring"
 strip = ["METAL1_TEXT"]
 expect = "fail"
-says = "no VSS label on Metal1"
+says = "no VSS label on a metal that reaches Metal1"
+
+[[case]]
+name = "tile, VSS labelled on the trunk's Metal4 and reaching the ring through the foot's stack"
+cell = "tile"
+expect = "pass"
+
+[[case]]
+name = "tile without Via1, so the Metal4 label reaches no Metal1"
+cell = "tile"
+strip = ["VIA1"]
+expect = "fail"
+says = "no VSS label on a metal that reaches Metal1"
+
+[[case]]
+name = "tile without Via3, so the label stops on Metal4"
+cell = "tile"
+strip = ["VIA3"]
+expect = "fail"
+says = "no VSS label on a metal that reaches Metal1"

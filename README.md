@@ -12,9 +12,9 @@ ring, and Primitives). The doubler stage places and routes those cells as one la
 drive, ripple and tune benches hold it to the specification's rows on its extracted netlist
 (design note Doubler stage). The ROM is drawn as the tuning words and four pattern cells, and its
 read pattern test reads them on their extracted netlists from an XSPICE sequencer (design note
-ROM). The tile places the stage and the ROM on one supply with its decoupling capacitor, and the
-coexist bench runs it behind the package model while the sequencer reads the tuning words (design
-note Tile). The conduction-angle study, the network loss and the stage budget
+ROM). The tile places the stage and the ROM on one supply with its decoupling capacitor, the ROM
+on a filtered rail of its own, and the coexist bench runs it behind the package model while the
+sequencer reads the tuning words (design note Tile). The conduction-angle study, the network loss and the stage budget
 are in code (design note Conduction angle and network loss, and `etalon/analysis/budget.py`). The notes
 are under `doc/`. Everything else stands in `signoff/pending`.
 

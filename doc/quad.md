@@ -86,7 +86,9 @@ does match the same ring drawn around its devices. Our own checks run under `mak
   dummies included. Every device of the built quad lies 0.00 nm from the centre, against a limit
   of one grid step (5 nm).
 - `python -m etalon.checks.ring` merges the p+ diffusion with klayout.db and passes only where
-  it forms a closed loop around every gate, tied through contacts to the Metal1 labelled VSS.
-  It passes on both cells and stands in for the lone ring's LVS.
+  it forms a closed loop around every gate, tied through contacts to the Metal1 labelled VSS,
+  or to the Metal1 that a VSS label on an upper metal reaches through its via stack (as on the
+  tile, where VSS is labelled on the trunk's Metal4). It passes on both cells and stands in for
+  the lone ring's LVS.
 - The unit tests read each device's finger count, W and L back from the GDS with gdstk and
   compare them with the netlist, and compare each cell's ports with its labels.
