@@ -27,35 +27,46 @@ carries it to the edge, and the placed cells carry no label, as in the stage.
 
 ## Floorplan
 
-The stage keeps its own coordinates. A Metal4 VSS trunk runs up the channel on its right from the
-tile ring's lower band to the decap strip. The stage's two VSS sheets, which leave the mirror
-over the stage's right ring, run on into it, so the tail current returns on Metal4 alone. The ROM
-sits right of the trunk, under the VDD band, and its ring reaches the trunk on Metal1 with a
-stack. Each ROM port leaves its Metal3 track by a Via3 clear of the track's Via2 and runs up on
-Metal4 to the upper edge. The ROM's VDD track takes a Metal4 strip over its last 20 um with 19
-Via3, which runs out past the ROM's right side and up to the band. The stage's divider feed runs
-up the left side the same way from the stage's VDD port.
+The stage keeps its own coordinates. A Metal4 VSS trunk, 14 um wide, runs up the channel on its
+right from the tile's lower edge to the decap strip, and VSS is labelled on it where it crosses the
+tile ring. The stage's two VSS sheets, which leave the mirror over the stage's right ring, run on
+into it, so the tail current returns on Metal4 alone. A stack of Via1 to Via3 at the trunk's foot
+ties it to the ring. The ROM sits right of the trunk, under the VDD band, and its ring reaches the
+trunk on Metal1 with a stack. Each ROM port leaves its Metal3 track by a Via3 clear of the track's
+Via2 and runs up on Metal4 to the upper edge. The stage's divider feed runs up the left side from
+the stage's VDD port to the band, and the ROM's feed up the right side (ROM supply).
 
 The VDD band is TopMetal1 across the tile above the stage, 61.65 um high, and the decap row lies
 under it. Each MIM's top plate is part of the band, and the bottom plates reach south onto one
-Metal5 strip on VSS, which the trunk meets with a row of 29 Via4 clear of the MIMs by MIM.i. The
-tile ring encloses everything, so the ring closure check sees one closed ring around every gate
-and the VSS label on its Metal1.
+Metal5 strip on VSS, which the trunk meets with a row of Via4 clear of the MIMs by MIM.i. The
+tile ring encloses everything, so the ring closure check sees one closed ring around every gate,
+tied to the VSS label through the foot's stack.
 
 ## Rails
 
 The rails are checked as the stage's tail path is (design note Doubler stage, Tail path): the kit's
 maximum DC current densities of the SG13G2 process specification, Section 2.15, at 105 C, and
-half of them at 125 C. The generator stops with a ValueError when one falls short.
+half of them at 125 C, and for the rppd half of its own figure of Section 2.8. The generator
+stops with a ValueError when one falls short. The VSS port's width is the Metal4 that the
+generator reads under the label, and a tile test reads it back from the GDS.
+
+The whole VSS current of the tile is the stage's greatest tail, 11.3 mA, both feeds at the 1 mA
+that each is checked at, and IREF at its greatest, 52.5 uA: 13.35 mA, which the port and the trunk
+carry.
 
 | conductor | current | drawn | half the kit's figure |
 |---|---|---|---|
-| VSS trunk, Metal4 | 11.3 mA, the stage's greatest tail | 12 um | 12 mA |
+| VSS port and trunk, Metal4 | 13.35 mA | 14 um | 14 mA |
+| Via1, Via2 and Via3 of the trunk's foot on the ring | 13.35 mA | 348 cuts each | 69.6 mA |
 | stage's VSS sheets into the trunk, Metal4 | 11.3 mA | 43.1 and 44.8 um | 87.9 mA |
-| Via1, Via2 and Via3 of the trunk's foot on the ring | 11.3 mA | 300 cuts each | 60 mA |
 | VDD band, TopMetal1 | 11.3 mA | 61.65 um | 462 mA |
-| divider and ROM feeds, Metal4 | 1 mA | 1 um | 1 mA |
-| Via3 onto the ROM's VDD track | 1 mA | 19 cuts | 3.8 mA |
+| divider's feed and the ROM's feed from the band, Metal4 | 1 mA | 1 um | 1 mA |
+| ROM's VDD and VSS straps, Metal4 | 1 mA | 2 um | 2 mA |
+| ROM's rppd | 1 mA | 8 um | 4.8 mA |
+| Via1 to Via3 on each head of the rppd | 1 mA | 68 cuts each | 13.6 mA |
+| Via3 onto the ROM's VDD and VSS tracks | 1 mA | 28 and 29 cuts | 5.6 and 5.8 mA |
+| Via4 from the ROM's decap to the trunk | 1 mA | 100 cuts | 20 mA |
+| TopVia1 from the VDD strap to the ROM decap's sheet | 1 mA | 6 cuts | 4.2 mA |
 
 On the chip the tank's supply tap lands on the band beside the outputs and the tail returns on
 the trunk, so both rails are sized for the stage's whole current. In the coexist bench the tank
@@ -64,14 +75,66 @@ there. The divider draws about 0.35 mA (1.2 V over 3.4 kohm), and the ROM with i
 uA on average at tt (Quiet twin and board ground), both under the 1 mA that each feed is checked
 at.
 
+## ROM supply
+
+The ROM runs on a rail of its own, VDD_ROM, fed from the band through an rppd and held by a
+decap under the ROM, so that its precharge and word-line charge come from beside it and reach
+the band only through the filter.
+
+- A Metal4 strap 2 um high lies over the ROM's whole VDD track, with a Via3 every 5 um clear of
+  the track's Via2. The ROM draws no Metal4, and its port lines leave their tracks upward from
+  above the VDD track, so the strap grows downward over the channel. A second strap over the
+  ROM's VSS track runs out of the trunk on Metal4.
+- The rppd, 8 um wide and 1 um long, stands right of the ROM. Its lower head stacks onto the VDD
+  strap and its upper head onto the 1 um Metal4 feed from the band. By hand it is 260 ohm/sq
+  times 1/8 plus 35 ohm um at each head over 8 um, 41.3 ohm (SG13G2 process specification,
+  Section 2.8).
+- The decap is four cap_cmim of 70 by 70 um under the ROM, 7.36 pF each by the kit's typical
+  density and fringe, 29.4 pF in all. Their bottom plates share one Metal5 sheet that reaches over
+  the trunk with a patch of Via4. Their top plates share a TopMetal1 sheet, from which six
+  fingers 4 um wide run up over the ROM to stacks on the VDD strap, since TopMetal1 wider than 30
+  um off a MIM needs slits (Slt.c.TM1).
+- The filter's time constant is 41.3 ohm times 29.4 pF, about 1.2 ns. The ROM's mean current,
+  about 50 uA, drops some 2 mV across the rppd.
+
+VDD_ROM is a net of the tile's schematic, so every extraction keeps its name, and the coexist
+bench probes it there. The pieces of VDD itself are named afresh in every extraction: the source
+of one word driver was VDD__label0xt27 in one extraction of the same layout and VDD__label0xt25
+in the next.
+
+Before, the ROM's VDD track was fed over its last 20 um through a Metal4 strip 0.4 um high,
+where the rails' table gave 1 um (DR-34). To compare the two layouts at the ROM's devices, the
+coexist deck was run with the pieces of VDD (or VDD_ROM) and VSS at chosen devices found in each
+run's own extraction and probed (scratch runs, by a probe script that is not kept; commit
+57846c6 before, the tree of commit f376d2a after):
+
+| local rail, mVpp | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| bit 0, precharge source to sense inverter source | 26.43 | 10.55 | 34.50 | 12.93 |
+| bit 7, the same | 16.60 | 10.00 | 21.65 | 12.37 |
+| word 0's driver, PMOS source to NMOS source | 35.71 | 20.85 | 46.08 | 25.78 |
+| ports | 6.88 | 6.39 | 9.26 | 7.13 |
+
+The word drivers' rail keeps most of its bounce, because each driver discharges its word line
+into VSS beside it; there the VSS side at fast fell from 25.1 to 16.6 mVpp against
+the port's VDD. The bench's figure, VDD_ROM against the VSS port, read 11.63 mVpp at fast in the
+same run, within the 10.8 to 14.6 mVpp of the probed VDD_ROM pieces at the precharge and driver
+devices against the VSS port.
+
+The nets that an extraction keeps by name do not stand in for the rail. In the run before, the
+word drivers' WB and WL nets, the latch outputs and the sense outputs, read as a rail from the
+words not selected or the bits held, gave 60 to 790 mVpp from their own edges, coupling and
+filtering, which is why the ROM's rail is a net of its own.
+
 ## Checks
 
 `tile` is listed in `signoff/tile.toml` with `parasitics = "rc"`, so signoff runs the kit's DRC
 deck, LVS by Magic and netgen, and extraction with R and C on it. `make kit-lvs` runs the kit's
 KLayout LVS deck on it from its CDL view, which carries the stage's and the ROM's subcircuits,
-and `make checks` runs our ring closure check on it. The extracted tile holds 603 devices and
-7,010 wiring resistors (signoff extract of the committed tile), about 650 more than the stage and
-the ROM alone.
+and `make checks` runs our ring closure check on it. The extracted tile holds 603 MOS devices, 120
+MIMs, 51 rppd and 6,972 wiring resistors (signoff extract of the tile of this change), about 650
+more than the stage and the ROM alone; before the ROM's supply was drawn it held 116 MIMs, 50
+rppd and 7,010 resistors.
 
 ## Decap
 
@@ -89,7 +152,8 @@ the peak-to-peak bounce is of the order of the step.
 
 The coexist deck at tt on the schematic tile, with the decap changed in the tile's view and
 nothing else (scratch runs made before commit a82c44e with its deck less the 1 Tohm shunt of
-the fixes below, one each):
+the fixes below, one each, before the ROM had its own supply and with the other tone's former
+rule of DR-33):
 
 | decap | bounce, mVpp | spur, dBc | other tone, dBc |
 |---|---|---|---|
@@ -110,6 +174,10 @@ Without it the stage's own 4.8 GHz leads (7.5 mV). The other tone moves with the
 since the largest non-harmonic tone of the output sits at 2.4 GHz plus that harmonic (3.4, 3.2
 and 3.0 GHz from 8.1 to 48.7 pF).
 
+With the ROM on its own rail the ROM's precharge comes off the ROM's decap, and the schematic
+tile at tt bounces 5.68 mVpp at the ports and 4.29 mVpp on VDD_ROM, with the other tone at 73.27
+dBc (3.0 GHz) and the spur at 65.60 dBc (the unit test's run of the deck, tree of commit f376d2a).
+
 ## Coexist bench
 
 `benches/coexist.sp` runs the extracted tile while the sequencer reads the four tuning words.
@@ -126,6 +194,8 @@ and 3.0 GHz from 8.1 to 48.7 pF).
   tile's VDD and VSS, so the ROM inputs' charge comes from the tile's supply.
 - The sequencer's internal charge is drawn from the tile's VDD into its VSS by a behavioural
   source, as a 100 ps pulse at each clock edge (below).
+- The deck writes the tile's VDD and the ROM's own rail, VDD_ROM, each against the tile's VSS
+  port, on the window's grid.
 - The deck settles for 50 ns (DR-27), then takes one read sequence of the four words, 160 ns or
   192 periods of 1.2 GHz, linearized at 160 ns / 16384, so every sideband of the sequence
   (multiples of 6.25 MHz) falls on a bin. The maximum step is 10 ps.
@@ -137,9 +207,10 @@ The latch closes at 70, 110, 150 and 190 ns, so all four words are read in the w
 |---|---|---|
 | coexist.read_errors | bits of the four words of rom read wrong, by etalon.measure.rom against netlist/rom.words | rom_read_activity, stretch, at 1.08 V |
 | coexist.spur_dbc | largest bin within 100 MHz of 2.4 GHz other than the carrier, below the carrier | coexist_spur, at least 40 dBc |
-| coexist.other_tone_dbc | largest bin from DC to 7.2 GHz that is neither a harmonic of 1.2 GHz nor within 100 MHz of one, below the carrier | coexist_other_tone, at least 40 dBc |
+| coexist.other_tone_dbc | largest bin from DC to 7.2 GHz other than the harmonics of 1.2 GHz themselves and the spur's 100 MHz either side of the carrier, below the carrier | coexist_other_tone, at least 40 dBc |
 | coexist.pout_dbm | 2.4 GHz power into the 100 ohm load | recorded |
 | coexist.vdd_bounce_mv | peak-to-peak of VDD against VSS at the tile's ports over the window | recorded |
+| coexist.rom_bounce_mv | peak-to-peak of VDD_ROM against the VSS port over the window | recorded |
 
 The measure also prints the offset of the spur and the frequency of the other tone, and the deck
 prints the mean supply current and the mean port level. The measure fails when the largest bin
@@ -206,41 +277,60 @@ in the internal power and are left out, while the ROM inputs' charge comes from 
 
 ## Results
 
-The coexist bench on the extracted tile at the five corners, each at the rows' 1.08 V, from the
-clean-clone `.ci/run` of commit a82c44e (its signoff run's spec folder). pout is set beside the
-drive bench's on the extracted stage at the same corner and 1.08 V with an ideal supply
-(`signoff sim signoff/tile.toml drive --at vdd=1.08` of the same tree).
+The coexist bench on the extracted tile at the five corners, each at the rows' 1.08 V, in scratch
+runs of the tree of commit f376d2a (`signoff sim signoff/tile.toml coexist --corner
+tt,slow,fast,sf_hot,fs_cold --at vdd=1.08 --samples 0`).
 
-| corner | read errors | spur, dBc | other tone, dBc | pout, dBm | drive bench pout, dBm | bounce, mVpp | supply, mA |
+| corner | read errors | spur, dBc | other tone, dBc | pout, dBm | port bounce, mVpp | ROM rail bounce, mVpp | supply, mA |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 63.18 (+6.25 MHz) | 76.13 (3.0 GHz) | 0.458 | 0.563 | 6.88 | 10.31 |
-| slow | 0 | 57.00 (+6.25 MHz) | 80.88 (2.506 GHz) | -0.561 | -0.411 | 5.86 | 9.80 |
-| fast | 0 | 70.28 (-6.25 MHz) | 72.48 (3.0 GHz) | 1.006 | 1.072 | 9.26 | 10.84 |
-| sf_hot | 0 | 58.46 (+6.25 MHz) | 76.92 (3.0 GHz) | -0.577 | -0.455 | 7.23 | 9.84 |
-| fs_cold | 0 | 68.79 (+6.25 MHz) | 75.59 (3.0 GHz) | 1.077 | 1.161 | 6.89 | 10.81 |
+| tt | 0 | 63.21 (+6.25 MHz) | 73.15 (75 MHz) | 0.459 | 6.39 | 9.74 | 10.31 |
+| slow | 0 | 57.04 (+6.25 MHz) | 79.97 (4.9 GHz) | -0.560 | 5.87 | 7.86 | 9.80 |
+| fast | 0 | 70.34 (-6.25 MHz) | 71.65 (75 MHz) | 1.007 | 7.13 | 11.63 | 10.84 |
+| sf_hot | 0 | 58.50 (+6.25 MHz) | 79.25 (3.0 GHz) | -0.576 | 6.93 | 9.98 | 9.84 |
+| fs_cold | 0 | 68.96 (+6.25 MHz) | 74.03 (25 MHz) | 1.078 | 6.33 | 9.49 | 10.81 |
 
 rom_read_activity, coexist_spur and coexist_other_tone hold at every corner. The least spur is
-57.0 dBc at slow and the least other tone 72.5 dBc at fast. Behind the package the stage gives
-0.07 to 0.15 dB less than on the ideal supply, as its port sits about 10 mV under the supply (the
-mean supply current times the two pins' 1 ohm). The bounce stays under the 10 mVpp goal at every
-corner, with 0.7 mV to spare at fast.
+57.0 dBc at slow and the least other tone 71.7 dBc at fast. The ROM's rail bounces 2 to 4.5 mV
+more than the ports, and at most 11.6 mVpp, at fast.
+
+The same runs on the tile before this change (commit 57846c6), read by the former and the
+present other-tone rule. They are scratch runs of the coexist deck with probe lines added at its
+end, which ended each run with an error after the window's table was written; the figures are
+etalon.measure.coexist's on those tables.
+
+| corner | spur, dBc | other tone, former rule, dBc | other tone, present rule, dBc | port bounce, mVpp |
+|---|---|---|---|---|
+| tt | 63.21 | 76.21 (3.0 GHz) | 72.30 (75 MHz) | 6.88 |
+| slow | 57.00 | 80.88 (2.506 GHz) | 79.94 (4.9 GHz) | 5.86 |
+| fast | 70.33 | 72.48 (3.0 GHz) | 71.92 (25 MHz) | 9.26 |
+| sf_hot | 58.46 | 76.92 (3.0 GHz) | 76.92 (3.0 GHz) | 7.23 |
+| fs_cold | 68.79 | 75.60 (3.0 GHz) | 74.48 (25 MHz) | 6.89 |
+
+- The present rule finds the sequencer's low tones (25 and 75 MHz) and, at slow, the 100 MHz
+  sideband of the 4.8 GHz harmonic, which the former rule left out. They stand up to 3.9 dB
+  above the tones that it reported, and every corner keeps more than 30 dB over the row's 40 dBc.
+- The ROM's own supply takes the port bounce at fast from 9.26 to 7.13 mVpp and lowers it by up
+  to 0.56 mV at tt, sf_hot and fs_cold; slow is unchanged. The spur moves by at most 0.17 dB and
+  pout by at most 0.002 dB.
 
 Signoff extracts the tile afresh in every run, and its node pieces come out split and named
-differently each time. Over three extractions of the same tile (a scratch run, and the CI runs of
-commits a82c44e and 8714d62) slow, sf_hot and fs_cold read the same figures within 0.003 dB. At
-tt the spur read 63.18 to 63.30 dBc and the other tone 76.08 to 76.23 dBc, and in the run of
-8714d62 the largest other tone was at 125 MHz (76.08 dBc) in place of 3.0 GHz; at fast the spur
-read 70.28 to 70.32 dBc.
+differently each time. Over three extractions of the tile before the ROM's supply (a scratch run,
+and the CI runs of commits a82c44e and 8714d62) slow, sf_hot and fs_cold read the same figures
+within 0.003 dB. At tt the spur read 63.18 to 63.30 dBc and the other tone 76.08 to 76.23 dBc; at
+fast the spur read 70.28 to 70.32 dBc.
 
-The 5 ps twin at tt (`make coexist-twins`, same tree, on its own extraction) read a spur of 63.12 dBc against
-63.21 at 10 ps in the scratch run of the active deck and 63.18 in CI, an other tone of 75.73 against 76.23 dBc, pout 0.469 against 0.458
-dBm, a bounce of 6.90 against 6.88 mVpp and no read error. 10 ps holds the spur and pout within 0.1 dB; the other tone
-moves by 0.5 dB at 76 dBc, 36 dB from its limit.
+The 5 ps twin at tt (`make coexist-twins`, tree of commit a82c44e, on its own extraction) read a
+spur of 63.12 dBc against 63.21 at 10 ps in the scratch run of the active deck and 63.18 in CI, an
+other tone of 75.73 against 76.23 dBc by the former rule, pout 0.469 against 0.458 dBm, a bounce
+of 6.90 against 6.88 mVpp and no read error. 10 ps holds the spur and pout within 0.1 dB; the
+other tone moves by 0.5 dB at 76 dBc, 36 dB from its limit.
 
 ## Quiet twin and board ground
 
 `make coexist-twins` runs two twins of the coexist deck at every corner, each at 1.08 V on the
-extracted tile, scratch runs of the tree of commit a82c44e. The quiet twin holds the sequencer's clock low, so nothing
+extracted tile. The table is from scratch runs of the tree of commit a82c44e, before the ROM had
+its own supply, read by the other tone's former rule; the twins have not run since. The quiet
+twin holds the sequencer's clock low, so nothing
 but the stage moves the supply; the board-ground twin returns the four drive sources to the
 bench's ground, so the drive's current closes its loop through the VSS pin (DR-23).
 
