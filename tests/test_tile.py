@@ -162,13 +162,14 @@ def test_vss_port_check_reads_the_drawn_metal(width, stops):
     assert crossing == pytest.approx(20.0 - 1.0)
     narrow = (0.0, -2.0, width, 0.0)
     assert tile._crossing(cell, tech.METAL4, narrow) == pytest.approx(width)
+    def check():
+        tile.check_port(cell, "VSS port, Metal4", tech.METAL4, narrow, tile.vss_current(11.3), tech.J_METAL2_TO_4)
+
     if stops:
         with pytest.raises(ValueError, match="VSS port, Metal4 carries 13.4 mA"):
-            tile._hold("VSS port, Metal4", tile.vss_current(11.3), tile._crossing(cell, tech.METAL4, narrow),
-                       tech.J_METAL2_TO_4)
+            check()
     else:
-        tile._hold("VSS port, Metal4", tile.vss_current(11.3), tile._crossing(cell, tech.METAL4, narrow),
-                   tech.J_METAL2_TO_4)
+        check()
 
 
 def test_vss_port_check_on_no_metal_stops():

@@ -201,7 +201,7 @@ def _draw(cell, stage_cell, rom_cell, params, tail):
     cell.label("VDD", tech.TOPMETAL1, tab_x0, inner[3], tab_x1, edge[3])
     port = (trunk_x0, edge[1], trunk_x1, inner[1])
     cell.label("VSS", tech.METAL4, *port)
-    _hold("VSS port, Metal4", whole, _crossing(cell, tech.METAL4, port), tech.J_METAL2_TO_4)
+    check_port(cell, "VSS port, Metal4", tech.METAL4, port, whole, tech.J_METAL2_TO_4)
 
 
 def _rom_supply(cell, rom_cell, memory, layout, supply, decap, trunk, floor, strip_y0):
@@ -304,6 +304,12 @@ def _strap(cell, track, via2, strap, pitch):
         rom._cut(cell, tech.VIA3, x, snap((track[1] + track[3]) / 2))
         cuts += 1
     return cuts
+
+
+def check_port(cell, name, metal, port, current, per_um):
+    """A port on the lower edge against its current at the 125 C derating, on the metal drawn
+    under it."""
+    _hold(name, current, _crossing(cell, metal, port), per_um)
 
 
 def _crossing(cell, metal, port):
