@@ -99,8 +99,8 @@ the band only through the filter.
 
 VDD_ROM is a net of the tile's schematic, so every extraction keeps its name, and the coexist
 bench probes it there. The pieces of VDD itself are named afresh in every extraction: the source
-of one word driver was VDD__label0xt27 in one extraction of the same layout and VDD__label0xt25
-in the next.
+of word 1's driver was VDD__label0xt27 in a `signoff extract` of the layout of commit 57846c6 and
+VDD__label0xt25 in the extraction of a `signoff sim` of the same layout.
 
 Before, the ROM's VDD track was fed over its last 20 um through a Metal4 strip 0.4 um high,
 where the rails' table gave 1 um (DR-34). To compare the two layouts at the ROM's devices, the
@@ -132,9 +132,9 @@ filtering, which is why the ROM's rail is a net of its own.
 deck, LVS by Magic and netgen, and extraction with R and C on it. `make kit-lvs` runs the kit's
 KLayout LVS deck on it from its CDL view, which carries the stage's and the ROM's subcircuits,
 and `make checks` runs our ring closure check on it. The extracted tile holds 603 MOS devices, 120
-MIMs, 51 rppd and 6,972 wiring resistors (signoff extract of the tile of this change), about 650
-more than the stage and the ROM alone; before the ROM's supply was drawn it held 116 MIMs, 50
-rppd and 7,010 resistors.
+MIMs, 51 rppd and 6,972 wiring resistors (`signoff extract` of the tree of commit f376d2a), about
+650 more than the stage and the ROM alone. Before the ROM's supply was drawn it held 116 MIMs, 50
+rppd and 7,010 resistors (`signoff extract` of commit 57846c6).
 
 ## Decap
 
